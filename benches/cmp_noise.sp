@@ -9,6 +9,8 @@ comparator input-referred noise in the integration phase
 .csparam vhalf={vdd/2}
 .csparam vdd={vdd}
 .csparam tclk={tclk}
+.csparam vcm={vcm}
+.csparam vdiff={vdiff}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -27,6 +29,9 @@ Rinp inp_source inp 50
 Rinn inn_source inn 50
 
 Xcmp inp inn clk en q vdd 0 comparator
+
+* The EN latch holds while CLK is low, so the operating point needs its enabled state named.
+.nodeset v(xcmp.enb)=0
 Xload load q vdd 0 sg13g2_buf_1
 
 * holding branches, open in the transient and closed for .noise
@@ -41,20 +46,30 @@ Rdn hold_dn mid 1e12
 Rxp hold_xp vdd 1e12
 Rxn hold_xn vdd 1e12
 
+* probe of the integration-node capacitance, open except in its own AC analysis
+Iprobe 0 xcmp.dp DC 0 AC 0
+
+* temperature readout for kT/C
+Btemp kelvin 0 V=temper+273.15
+Rtemp kelvin 0 1meg
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(xcmp.clk_eval) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn)
+save v(xcmp.clk_eval) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn) v(kelvin)
 tran 5p $&tclk 0 20p
 
 * integration from the tail clock edge until the latch outputs fall 5% of VDD
 let common_x = (v(xcmp.xp) + v(xcmp.xn)) / 2
 let common_d = (v(xcmp.dp) + v(xcmp.dn)) / 2
+let split_d = v(xcmp.dp) - v(xcmp.dn)
 let limit = 0.95 * vdd
 meas tran eval_start when v(xcmp.clk_eval)=$&vhalf rise=1
 meas tran eval_end when common_x=$&limit fall=1 td=$&eval_start
 meas tran mid_level avg common_d from=$&eval_start to=$&eval_end
+meas tran split_pos find split_d at=$&eval_end
+meas tran kelvin find v(kelvin) at=$&eval_start
 let tint = eval_end - eval_start
 let band = 1 / (2 * tint)
 let tint_ps = tint * 1e12
@@ -62,18 +77,58 @@ let band_mhz = band * 1e-6
 echo "tint_ps = $&tint_ps"
 echo "mid_v = $&mid_level"
 echo "band_mhz = $&band_mhz"
+set mid_level = $&mid_level
+set split_pos = $&split_pos
+set kelvin = $&kelvin
+set band = $&band
 
-* hold the comparator at the mean integration-node voltage
-alter vmid dc = $&mid_level
+* repeat with the input reversed for the integration gain at the same instant
+alter vinp dc = $&vcm - $&vdiff / 2
+alter vinn dc = $&vcm + $&vdiff / 2
+tran 5p $&tclk 0 20p
+let common_x = (v(xcmp.xp) + v(xcmp.xn)) / 2
+let split_d = v(xcmp.dp) - v(xcmp.dn)
+let limit = 0.95 * vdd
+meas tran reverse_start when v(xcmp.clk_eval)=$&vhalf rise=1
+meas tran reverse_end when common_x=$&limit fall=1 td=$&reverse_start
+meas tran split_neg find split_d at=$&reverse_end
+let gain = (split_neg - $split_pos) / (2 * vdiff)
+echo "integration_gain = $&gain"
+set gain = $&gain
+alter vinp dc = $&vcm + $&vdiff / 2
+alter vinn dc = $&vcm - $&vdiff / 2
+
+* capacitance of DP with the nodes held at VDD, as when the reset devices open
 alter rdp = 1m
 alter rdn = 1m
 alter rxp = 1m
 alter rxn = 1m
+alter vmid dc = $&vdd
+alter @iprobe[acmag] = 1
+alter @vinp[acmag] = 0
 delete all
-noise v(xcmp.dp, xcmp.dn) vinp dec 20 1e3 $&band
-setplot noise2
-let noise_mv = inoise_total * 1e3
-let noise_lsb = inoise_total / (1.8 / 1024)
+ac lin 1 1e9 1e9
+let cnode = imag(1 / v(xcmp.dp)) / (2 * pi * 1e9)
+let cnode_ff = cnode * 1e15
+echo "node_cap_ff = $&cnode_ff"
+set cnode = $&cnode
+alter @iprobe[acmag] = 0
+alter @vinp[acmag] = 1
+
+* hold the comparator at the mean integration-node voltage
+alter vmid dc = $mid_level
+noise v(xcmp.dp, xcmp.dn) vinp dec 20 1e3 $band
+setplot
+let integration_mv = inoise_total * 1e3
+
+* add the reset kT/C of both integration nodes, referred through the integration gain
+let reset_v = sqrt(2 * 1.380649e-23 * $kelvin / $cnode) / $gain
+let reset_mv = reset_v * 1e3
+let total_v = sqrt(inoise_total^2 + reset_v^2)
+let noise_mv = total_v * 1e3
+let noise_lsb = total_v / (1.8 / 1024)
+echo "integration_noise_mv = $&integration_mv"
+echo "reset_noise_mv = $&reset_mv"
 echo "noise_mv = $&noise_mv"
 echo "noise_lsb = $&noise_lsb"
 * log the analysis time

@@ -1,5 +1,8 @@
 * Controller on Icarus through d_cosim
 
+* launch delay of the clock tree and flip-flop, the slow corner's budget
+.param launch=1n
+
 .subckt ctrl_cosim CLK RST_N TM TM_CODE9 TM_CODE8 TM_CODE7 TM_CODE6 TM_CODE5
 + TM_CODE4 TM_CODE3 TM_CODE2 TM_CODE1 TM_CODE0 CMP SAMPLE CMP_EN DACP8 DACP7
 + DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0 DACN8 DACN7 DACN6 DACN5 DACN4
@@ -26,7 +29,7 @@ Alogic [ d_clk d_rst_n d_tm d_tm_code9 d_tm_code8 d_tm_code7 d_tm_code6
 + d_dacp1 d_dacp0 d_dacn8 d_dacn7 d_dacn6 d_dacn5 d_dacn4 d_dacn3 d_dacn2
 + d_dacn1 d_dacn0 d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3
 + d_data2 d_data1 d_data0 d_valid d_bit ] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl"] delay=1n
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl"] delay={launch}
 
 * Drive the outputs
 Adrive [ d_sample d_cmp_en d_dacp8 d_dacp7 d_dacp6 d_dacp5 d_dacp4 d_dacp3

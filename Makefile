@@ -10,17 +10,14 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all build netlists cosim synth convert test clean
+.PHONY: all build netlists cosim synth layout convert crossings test clean
 
 all: convert
 
-build: netlists cosim synth
+build: netlists cosim synth layout
 
 cells/cdac.sch: cells/cdac_gen.py
 	$(PYTHON) cells/cdac_gen.py $@
-
-cells/comparator.sch: cells/comparator_gen.py
-	$(PYTHON) cells/comparator_gen.py $@
 
 # netlist each leaf through a one-instance parent, so that xschem writes the
 # symbol's parameters on the .subckt line
@@ -52,14 +49,43 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv scripts/synth_ctrl.tcl
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
+# comparator layout, drawn by a Magic script
+# Magic gets no input, because after an error in the script it would wait for commands.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/comparator.log 2>&1
+	@test -s $@ || { echo "layout: $@ not written, see build/layout/comparator.log"; exit 1; }
+	@grep '^comparator:' build/layout/comparator.log
+
 # main job: sixteen codes at the typical corner and the transfer curve
 convert: build
 	signoff sim signoff/guibisar.toml convert --corner $(TYPICAL)
 	$(PYTHON) scripts/plot_transfer.py build/signoff/guibisar.sim.convert/spec/convert/$(TYPICAL)/frames.csv build/transfer.png
 
-# tests: measurement code, then every configuration, then the open items
+# crossings outside CI: slow and fast devices hot at low supply, then passives against transistors
+CROSSING_BENCHES := sampler cmp_delay cmp_noise cmp_offset convert
+CROSSING_JOBS ?= 4
+
+crossings: build
+	@rm -rf build/crossings
+	signoff sim signoff/guibisar.toml $(CROSSING_BENCHES) --corner ss_1p08V_m20C --at vdd=1.08 --at temp=85 \
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/slow_hot
+	signoff sim signoff/guibisar.toml $(CROSSING_BENCHES) --corner ff_1p32V_85C --at vdd=1.08 --at temp=85 \
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/fast_hot
+	signoff sim crossings/passives.toml $(CROSSING_BENCHES) --corner ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs \
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/passives
+	$(PYTHON) scripts/crossings_table.py build/crossings > build/crossings/table.rst
+	@echo "crossings: tables in build/crossings/table.rst"
+
+# tests: measurement code, the layout rules of the drawn comparator, every configuration, then the open items
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) scripts/check_layout_rules.py build/layout/comparator.gds comparator
 	@status=0; for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || status=1; \

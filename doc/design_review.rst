@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. Each finding below names the failing case, its severity, the fix taken into the design, and the bench, row or run that covers it. R10 and R11 came from a second reading of the plan and were confirmed against the first transistor circuit.
+The plan was reviewed before design work by working concrete cases through it by hand. Each finding below names the failing case, its severity, the fix taken into the design, and the bench, row or run that covers it. R10 and R11 came from a second reading of the plan and were confirmed against the first transistor circuit. R12 to R20 came from a reading of the first transistor circuit, its benches and its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The slow Liberty's 0.9 to 1.1 ns launch path left the 256-unit step about 2.6 LSB from its final value at 200 MHz, which a loose good-frame rule would still pass.
      - loses margin at 150 MHz, breaks fast_clock unseen
      - The comparator is clocked by the falling edge delayed about 0.4 ns by a kit delay cell (sg13g2_dlygate4sd3_1), so the DAC gets half a period plus 0.4 ns. A good frame is within 2 LSB of the best-fit line.
-     - The delay cell in adc_core, the convert bench at fclk = 200 MHz (fast_clock), and flow_setup once the flow exists.
+     - The delay cell in adc_core, the convert bench at fclk = 200 MHz (fast_clock) on the codes of R13, whose probes 3 LSB from the transitions after the MSB show an unsettled 256-unit step, and flow_setup once the flow exists.
    * - R3
      - 1.05 pF over 512 units needs a 1.117 um square, below MIM.a and MIM.f.
      - loses margin
@@ -67,3 +67,48 @@ The plan was reviewed before design work by working concrete cases through it by
      - hides a dead converter
      - The fitted slope must lie within 5% of one code per LSB and the offset within 20 LSB, or else no frame is good and the linearity error is taken against the nominal transfer. A frame that lacks its VALID pulse or ten comparator pulses makes the linearity figure the full code range.
      - The measurement script's tests (stuck, inverted, gain of two, half gain and 40 LSB offset all fail) and every convert run.
+   * - R12
+     - Bidirectional single-side switching decides the MSB near 0.53 V of common mode and the second decision near 0.76 V. The comparator's offset moved by several millivolts rms between the two under mismatch, which puts missing codes at quarter and three-quarter scale on a binary SAR and which the best-fit line does not remove.
+     - missing codes on about half of all lanes
+     - The latch NMOS devices are 4/0.4 um, the latch PMOS 2/0.3 um and the pair 10/0.35 um, and the tail is narrowed to 2 um so that TAIL follows the common mode and the pair keeps its gm/Id at 0.78 V. The trade against delay and noise is recorded in the comparator notes.
+     - The offset bench (cmp_offset) under sixteen fixed-seed samples at tt_1p20V_27C, judged by the row comparator_offset_shift at one LSB rms, the convert codes of R13 under dc_linearity_mismatch, and the model's DNL once the model exists.
+   * - R13
+     - The sixteen DC codes lay 21 to 43 codes from every transition of the decisions after the MSB, so an error confined to one of them left every code unchanged up to about 21 LSB.
+     - the binding DC rows were blind where a binary SAR fails
+     - Twelve codes are probes 3 LSB either side of where the transitions at 128, 256, 384, 640, 768 and 896 lie with the fitted gain, and four lie near the ends of the range within 0.85 V. None is at 0 V.
+     - The convert bench at every corner, with mismatch and at 200 MHz, and a known-answer test in which a converter with its second decision shifted by 3 LSB either way fails the 2 LSB rule.
+   * - R14
+     - CMP_EN rose one launch delay after the clock edge and the comparator's delayed clock one delay-cell delay after it, so a short launch could fire a runt evaluation as the switches opened.
+     - a race that nothing guarded
+     - CMP_EN passes through a latch in the comparator's clock buffer that is transparent only while the delayed clock is high, when the NOR holds CLK_EVAL low, so the gate cannot glitch whatever the launch delay.
+     - Two convert runs outside CI at tt_1p20V_27C with the shortest launch of the fast Liberty and with 1.0 ns, each judging ten comparator pulses a frame, recorded in the datasheet. The power bench counts VALID and comparator pulses in every frame of the synthesized controller's run.
+   * - R15
+     - The testmode measurement placed its strobes from a median clock period times a cycle count, which drifted by about 2.3 ns by frame 20 and read the wrong cycle at the fast corner. The 768 sweep stepped by 3 LSB.
+     - a measurement that misjudges
+     - Strobes come from the measured clock edges, and the 768 sweep steps by half an LSB around the transition that the gain predicts.
+     - A measurement test with a clock sampled on a 50 ps grid over a record as long as the bench's, and the testmode bench at every corner.
+   * - R16
+     - At ff_1p32V_85C with the input at 1.0 V the bootstrapped switch's discharge limiter saw 1.60 V from drain to source at every hold edge, above the kit's limit for sg13_lv devices.
+     - reliability
+     - The discharge path is changed so that every device stays within the kit's limits, as the bootstrap notes describe.
+     - The sampler bench prints the largest device voltage of the switch at every corner and at the crossings.
+   * - R17
+     - The top-plate parasitics make the gain about 1.016 codes per LSB, so inputs beyond about 0.885 V clip to 0 or 1023.
+     - a documented figure is missing
+     - The datasheet will state the unclipped range at each corner and show over-range inputs reading 0 and 1023 with no wrap.
+     - Not covered yet. The datasheet's input-range line and the over-range runs come with the model.
+   * - R18
+     - The kit's mismatch models load only in sampled runs at the typical corner, so a model bench at the three corners would find no mismatch and hide the comparator's offset shift.
+     - the model would hide the lane's main weakness
+     - The model will take nominal parameters at the corners and a sampled row of its own at tt_1p20V_27C with each sample's group capacitances and offsets.
+     - Not covered yet. It comes with the model.
+   * - R19
+     - The landed CI run used 127 CPU minutes in 22.5 minutes, and the planned benches and faults would take it to about 36 to 47 minutes.
+     - misses the aim of 30 minutes
+     - The CPU table is built from measured per-run times, with the fault phase and the comparator's own configuration. The power bench runs two frames in place of three.
+     - The CPU table in the datasheet, from the CI run.
+   * - R20
+     - Slow devices, hot, at low supply were reached by no corner and no crossing, although the switch's on-resistance and leakage are both worst there.
+     - a combination of the specification's ranges left untested
+     - The crossings run ss at 1.08 V and 85 C beside ff at 1.08 V and 85 C and the two crossings of passives against transistors. Slow and cold is the CI corner ss_1p08V_m20C.
+     - ``make crossings`` and its record in doc/crossings.rst.

@@ -1,4 +1,4 @@
-guibisar convert bench: sixteen DC frames at code centres
+guibisar convert bench: sixteen DC frames across the range and beside the first transitions
 
 .param vdd=1.2 vref=0.9 fclk=150e6
 .param tclk={1/fclk} vcm=0.55 lsb={1.8/1024}
@@ -9,34 +9,52 @@ guibisar convert bench: sixteen DC frames at code centres
 .include spice/adc_core.spice
 .include benches/cosim/sar_ctrl_cosim.spice
 
-* codes, in frame order: 995 28 544 479 866 157 673 350 802 221 737 286 608 415 931 92
-.param vd0={(995-511.5)*lsb}
-.param vd1={(28-511.5)*lsb}
-.param vd2={(544-511.5)*lsb}
-.param vd3={(479-511.5)*lsb}
-.param vd4={(866-511.5)*lsb}
-.param vd5={(157-511.5)*lsb}
-.param vd6={(673-511.5)*lsb}
-.param vd7={(350-511.5)*lsb}
-.param vd8={(802-511.5)*lsb}
-.param vd9={(221-511.5)*lsb}
-.param vd10={(737-511.5)*lsb}
-.param vd11={(286-511.5)*lsb}
-.param vd12={(608-511.5)*lsb}
-.param vd13={(415-511.5)*lsb}
-.param vd14={(931-511.5)*lsb}
-.param vd15={(92-511.5)*lsb}
-
 * supplies, ramped from rest
 VDD vdd 0 PWL(0 0 1n {vdd})
 VREF vref_source 0 PWL(0 0 1n {vref})
 Rvref vref_source vref 5
 
 * differential input through 50 ohm a side
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2})
 Rinp inp_source inp 50
 Rinn inn_source inn 50
+
+* input frames, written by benches/stimulus.py
+* frame, input in LSB, code at the nominal gain, probe
+*  0   481.72  1005  end
+*  1  -481.72    18  end
+*  2   460.23   983  end
+*  3  -460.23    40  end
+*  4   252.05   770  768 +
+*  5  -247.17   258  256 +
+*  6   247.17   765  768 -
+*  7  -252.05   253  256 -
+*  8   377.28   898  896 +
+*  9  -372.39   130  128 +
+* 10   372.39   893  896 -
+* 11  -377.28   125  128 -
+* 12   127.39   642  640 +
+* 13  -122.50   386  384 +
+* 14   122.50   637  640 -
+* 15  -127.39   381  384 -
+.param vd0={481.72*lsb}
+.param vd1={-481.72*lsb}
+.param vd2={460.23*lsb}
+.param vd3={-460.23*lsb}
+.param vd4={252.05*lsb}
+.param vd5={-247.17*lsb}
+.param vd6={247.17*lsb}
+.param vd7={-252.05*lsb}
+.param vd8={377.28*lsb}
+.param vd9={-372.39*lsb}
+.param vd10={372.39*lsb}
+.param vd11={-377.28*lsb}
+.param vd12={127.39*lsb}
+.param vd13={-122.50*lsb}
+.param vd14={122.50*lsb}
+.param vd15={-127.39*lsb}
+VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2})
+VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2})
+* end of input frames
 
 * bit clock and reset
 VCLK clk_source 0 PULSE(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})

@@ -25,14 +25,14 @@ def main():
     time = table["time"]
     threshold = vdd / 2
 
-    # find the first clock edge after reset and the clock period
-    first_edge, period = measure.frame_clock(time, table["v(rst_n)"], table["v(clk)"], threshold)
-    print(f"convert_post: clock period {period * 1e9:.4f} ns, first edge {first_edge * 1e9:.3f} ns")
+    # find the rising clock edges after reset
+    edges = measure.clock_edges(time, table["v(rst_n)"], table["v(clk)"], threshold)
+    print(f"convert_post: {edges.size} clock edges after reset, first at {edges[0] * 1e9:.3f} ns")
 
     inputs = table["v(inp_source)"] - table["v(inn_source)"]
     result = measure.judge_frames(time, table["v(valid)"], table[CLOCK],
-                                  [table[name] for name in DATA], inputs, table["v(sample)"], first_edge,
-                                  period, threshold, FRAMES)
+                                  [table[name] for name in DATA], inputs, table["v(sample)"], edges,
+                                  threshold, FRAMES)
 
     # report each frame
     with open(run_dir / "frames.csv", "w", newline="") as handle:

@@ -1,16 +1,16 @@
-guibisar power bench: three frames with the synthesized controller on kit cells
+guibisar power bench: two frames with the synthesized controller on kit cells
 
 .param vdd=1.2 vref=0.9 fclk=150e6
 .param tclk={1/fclk} vcm=0.55 lsb={1.8/1024}
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
-.param tstop={t0+37*tclk}
+.param tstop={t0+25*tclk}
 
 .include spice/adc_core.spice
 .include build/synth/sar_ctrl.spice
 
-* codes 200, 544 and 850 at their centres
-.param vd0={(200-511.5)*lsb} vd1={(544-511.5)*lsb} vd2={(850-511.5)*lsb}
+* codes 200 and 850 at their centres
+.param vd0={(200-511.5)*lsb} vd1={(850-511.5)*lsb}
 
 * supplies ramped from rest. VDD feeds the lane and its clock buffer, VBENCH the rest.
 VDD vdd 0 PWL(0 0 1n {vdd})
@@ -19,10 +19,8 @@ VREF vref_source 0 PWL(0 0 1n {vref})
 Rvref vref_source vref 5
 
 * differential input through 50 ohm a side
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2}
-+ {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2}
-+ {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2})
+VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2})
+VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2})
 Rinp inp_source inp 50
 Rinn inn_source inn 50
 
@@ -78,19 +76,25 @@ Cbit bit 0 5f
 * The gate-level controller has 2794 transistors. In its own run, default tolerances gave
 * the supply current of gear with reltol=1e-4 within 0.1% in a quarter less time.
 .options reltol=1e-3
-.save i(VDD) i(VREF) v(valid) v(data9)
+.save i(VDD) i(VREF) v(valid) v(rst_n) v(clk) v(xcore.xcomparator.clk_eval)
 .tran 50p {tstop} 0 20p uic
 
-* average over three whole frames after reset
-.meas tran vdd_charge integ i(VDD) from={t0} to={t0+36*tclk}
-.meas tran vref_charge integ i(VREF) from={t0} to={t0+36*tclk}
-.meas tran vdd_mw param='-vdd_charge*vdd/(36*tclk)*1000'
-.meas tran vref_mw param='-vref_charge*vref/(36*tclk)*1000'
+* average over two whole frames after reset
+* Each window starts half a cycle after a cycle-0 edge, as the frames are judged. From the
+* cycle-0 edge itself the first frame would lack the plate return, which reset has already done.
+.meas tran vdd_charge integ i(VDD) from={t0+0.5*tclk} to={t0+24.5*tclk}
+.meas tran vref_charge integ i(VREF) from={t0+0.5*tclk} to={t0+24.5*tclk}
+.meas tran vdd_mw param='-vdd_charge*vdd/(24*tclk)*1000'
+.meas tran vref_mw param='-vref_charge*vref/(24*tclk)*1000'
 .meas tran total_mw param='vdd_mw+vref_mw'
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
+linearize v(valid) v(rst_n) v(clk) v(xcore.xcomparator.clk_eval)
+wrdata power.txt v(valid) v(rst_n) v(clk) v(xcore.xcomparator.clk_eval)
 * log the analysis time, then stop, or batch mode runs the analysis a second time
 rusage time
 quit

@@ -48,11 +48,38 @@ Xmon mon_in mon_out sample_mon vdd_mon 0 bootstrap
 .options method=gear reltol=1e-4 rshunt=1e12
 .csparam vdd_level={vdd} reset_time={reset} frame_time={frame} frame_count={frames}
 .save v(inp) v(inn) v(outp) v(outn) i(vsw) i(vdrop)
+* every net of the sampled switch and of the monitor, for device stress
+.save v(sample) v(vdd_sw) v(xswp.gate) v(xswp.boost_hi) v(xswp.boost_lo) v(xswp.pass_g) v(xswp.cascode)
++ v(xswp.discharge) v(xswp.sample_b) v(xswp.delay) v(xswp.lo_reset)
+.save v(mon_in) v(mon_out) v(sample_mon) v(vdd_mon) v(xmon.gate) v(xmon.boost_hi) v(xmon.boost_lo) v(xmon.pass_g)
++ v(xmon.cascode) v(xmon.discharge) v(xmon.sample_b) v(xmon.delay) v(xmon.lo_reset)
 .tran 20p {reset+frames*frame} 0 20p
 
 .control
 set num_threads=1
 run
+
+* largest voltage between every two nets of one switch over the run, at the simulator's own points
+* The discharge transient lasts about 20 ps, so a resampled grid would miss its peak.
+echo "net_a net_b max_v" > stress.txt
+set sampled = ( inp outp sample vdd_sw xswp.gate xswp.boost_hi xswp.boost_lo xswp.pass_g xswp.cascode xswp.discharge xswp.sample_b xswp.delay xswp.lo_reset )
+set monitor = ( mon_in mon_out sample_mon vdd_mon xmon.gate xmon.boost_hi xmon.boost_lo xmon.pass_g xmon.cascode xmon.discharge xmon.sample_b xmon.delay xmon.lo_reset )
+foreach first $sampled
+  let stress = vecmax(abs(v($first)))
+  echo "$first 0 $&stress" >> stress.txt
+  foreach second $sampled
+    let stress = vecmax(abs(v($first) - v($second)))
+    echo "$first $second $&stress" >> stress.txt
+  end
+end
+foreach first $monitor
+  let stress = vecmax(abs(v($first)))
+  echo "$first 0 $&stress" >> stress.txt
+  foreach second $monitor
+    let stress = vecmax(abs(v($first) - v($second)))
+    echo "$first $second $&stress" >> stress.txt
+  end
+end
 
 * switch supply power over the frames
 let stop_time = reset_time + frame_count*frame_time

@@ -21,12 +21,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=GATE}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=BOOST_LO}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {boost capacitor onto the input while tracking} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MR l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=BOOST_LO}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=LO_RESET}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {boost capacitor reset, wide to clamp BOOST_LO near VSS} 580 50 0 0 0.2 0.2 {}
+T {boost capacitor reset, 6 um keeps BOOST_LO within 0.1 V of VSS as the gate boosts} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MC l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=GATE}
@@ -57,24 +57,24 @@ C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=SAMPLE}
 C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=BOOST_LO}
 C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=VSS}
 T {starts MP at the rising edge of SAMPLE} 1180 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MT l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MT l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l33 lab=GATE}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 20 630 0 0 {name=l35 lab=DISCHARGE}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=BOOST_HI}
+C {lab_pin.sym} 20 630 0 0 {name=l35 lab=CASCODE}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VSS}
-T {stress limiter, sized with MD} -20 650 0 0 0.2 0.2 {}
+T {gate discharge from a boosted gate, on BOOST_HI so it drops only a threshold; 4 um, as wider speeds the high inputs only} -20 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MD l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l37 lab=DISCHARGE}
 C {lab_pin.sym} 280 600 0 0 {name=l38 lab=SAMPLE_B}
 C {lab_pin.sym} 320 630 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l40 lab=VSS}
-T {gate falls in 0.1 ns, wider adds GATE load} 280 650 0 0 0.2 0.2 {}
+T {discharge switch, sized with MU} 280 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 580 600 0 0 {name=l42 lab=SAMPLE_B}
 C {lab_pin.sym} 620 630 0 0 {name=l43 lab=DISCHARGE}
 C {lab_pin.sym} 620 600 0 0 {name=l44 lab=VDD}
-T {holds MT's source at VDD while tracking} 580 650 0 0 0.2 0.2 {}
+T {holds MU's source at VDD while tracking} 580 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 880 600 0 0 {name=l46 lab=SAMPLE}
@@ -87,6 +87,18 @@ C {lab_pin.sym} 1180 600 0 0 {name=l50 lab=SAMPLE}
 C {lab_pin.sym} 1220 630 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l52 lab=VSS}
 T {local inverter} 1180 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MU l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l71 lab=CASCODE}
+C {lab_pin.sym} 1480 600 0 0 {name=l72 lab=VDD}
+C {lab_pin.sym} 1520 630 0 0 {name=l73 lab=DISCHARGE}
+C {lab_pin.sym} 1520 600 0 0 {name=l74 lab=VSS}
+T {stress limiter, gate at VDD, 8 um as MD, 12 um cost 8 mV of gate drive} 1480 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MV l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l75 lab=GATE}
+C {lab_pin.sym} 1780 600 0 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 1820 630 0 0 {name=l77 lab=CASCODE}
+C {lab_pin.sym} 1820 600 0 0 {name=l78 lab=VSS}
+T {gate discharge below VDD, beside MT; 8 um brings low inputs' turn-off within 12 ps of high ones' at ff, costs 20 mV of drive} 1780 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MLP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l54 lab=SAMPLE_B}
@@ -111,10 +123,12 @@ C {lab_pin.sym} 880 900 0 0 {name=l66 lab=DELAY}
 C {lab_pin.sym} 920 930 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l68 lab=VSS}
 T {reset delay, minimum size} 880 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CB model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CB model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l69 lab=BOOST_HI}
 C {lab_pin.sym} 900 30 0 0 {name=l70 lab=BOOST_LO}
-T {boost capacitor, 0.87 pF for a gate drive near VDD at ss} 880 50 0 0 0.2 0.2 {}
+T {boost capacitor, 1.10 pF for a gate drive near VDD at ss; 0.87 pF lost 20 mV to MV} 880 50 0 0 0.2 0.2 {}
 T {MS has an even finger count with VOUT on its drain, which takes the inner diffusions and keeps the top plate load low.} -300 -520 0 0 0.25 0.25 {}
 T {MR turns on two gate delays after SAMPLE_B, so the boost capacitor is grounded only once MB is off.} -300 -495 0 0 0.25 0.25 {}
 T {Grounding it sooner pulls the input through MB while MS still conducts.} -300 -470 0 0 0.25 0.25 {}
+T {GATE discharges through MT or MV, then MU. MT's gate rides BOOST_HI, so MT drops about a threshold while GATE is boosted,} -300 -445 0 0 0.25 0.25 {}
+T {and MU, with its gate at VDD, takes about VIN. MV takes over once GATE is below VDD, so low inputs turn off about as fast as high ones.} -300 -420 0 0 0.25 0.25 {}

@@ -1,4 +1,6 @@
-"""Frame, linearity and spectrum measurements for the guibisar benches."""
+"""Frame, linearity, spectrum and device-stress measurements for the guibisar benches."""
+
+import pathlib
 
 import numpy as np
 
@@ -100,44 +102,108 @@ def linearity(inputs_lsb, codes):
     }
 
 
-def frame_windows(first_edge, period, frames):
-    """Judging window of each frame: from half a cycle after its cycle-0 edge to the same point one frame later."""
-    if period <= 0 or frames <= 0:
-        raise MeasurementError("period and frame count must be positive")
-    starts = first_edge + period * (CYCLES * np.arange(frames) + 0.5)
-    return np.column_stack([starts, starts + CYCLES * period])
+def clock_edges(time, reset_n, clock, threshold):
+    """Rising clock edges after the single reset release; the first one starts cycle 0."""
+    release = crossings(time, reset_n, threshold)
+    if release.size != 1:
+        raise MeasurementError(f"expected one reset release, found {release.size}")
+    edges = crossings(time, clock, threshold)
+    edges = edges[edges > release[0]]
+    if edges.size < 3:
+        raise MeasurementError("too few clock edges after reset")
+    return edges
 
 
-def judge_frames(time, valid, comparator_clock, data_bits, inputs, sample, first_edge, period,
-                 threshold, frames):
+def _regular(edges):
+    """Clock edges as an array, every interval within a tenth of the median.
+
+    A lost or doubled edge would shift the count of cycles.
+    """
+    edges = _as_array(edges, "clock edges")
+    intervals = np.diff(edges)
+    typical = np.median(intervals) if intervals.size else 0.0
+    if typical <= 0 or np.any(np.abs(intervals - typical) > 0.1 * typical):
+        raise MeasurementError("the clock edges are not evenly spaced")
+    return edges
+
+
+def frame_starts(edges, frames):
+    """Measured rising edge that starts cycle 0 of each frame, and of the frame after the last."""
+    edges = _regular(edges)
+    if frames <= 0:
+        raise MeasurementError("frame count must be positive")
+    if edges.size < CYCLES * frames + 1:
+        raise MeasurementError("the record ends before the last frame's window")
+    return edges[0:CYCLES * frames + 1:CYCLES]
+
+
+def cycle_strobes(edges, cycles):
+    """Instants half a cycle after the measured rising edges that start the given cycles.
+
+    Cycles count from the first edge after reset. The half cycle is taken
+    from the interval before each edge, which exists also for the record's
+    last edge.
+    """
+    edges = _regular(edges)
+    cycles = np.atleast_1d(np.asarray(cycles))
+    if cycles.dtype.kind not in "iu":
+        raise MeasurementError("cycles must be whole numbers")
+    if np.any(cycles < 1) or np.any(cycles >= edges.size):
+        raise MeasurementError("a cycle lies outside the record")
+    return edges[cycles] + 0.5 * (edges[cycles] - edges[cycles - 1])
+
+
+def frame_windows(edges, frames):
+    """Judging window of each frame: from half a cycle after its cycle-0 edge to the same point one frame later.
+
+    The half cycle is taken from the frame's own mean cycle, so no error
+    accumulates over the record.
+    """
+    starts = frame_starts(edges, frames)
+    cycle = np.diff(starts) / CYCLES
+    bounds = starts + 0.5 * np.append(cycle, cycle[-1])
+    return np.column_stack([bounds[:-1], bounds[1:]])
+
+
+def count_in_windows(events, windows):
+    """Number of event times inside each window, start included."""
+    events = np.asarray(events, dtype=float)
+    return [int(np.count_nonzero((events >= start) & (events < stop))) for start, stop in windows]
+
+
+def judge_frames(time, valid, comparator_clock, data_bits, inputs, sample, edges, threshold, frames):
     """Per-frame counts and codes, and the count of good frames.
 
     data_bits lists the DATA waves MSB first. inputs is the differential input
-    wave in volts. A frame is good if its window holds exactly one VALID pulse
-    and exactly ten comparator clock pulses, SAMPLE has fallen before the
-    first of them and stays low through all, and its code lies within 2 LSB of
-    the plausible best-fit line through all frames.
+    wave in volts. edges are the measured rising clock edges after reset. A
+    frame is good if its window holds exactly one VALID pulse and exactly ten
+    comparator clock pulses, SAMPLE has fallen before the first of them and
+    stays low through all, and its code lies within 2 LSB of the plausible
+    best-fit line through all frames.
     """
     if len(data_bits) != BITS:
         raise MeasurementError(f"expected {BITS} data bits, got {len(data_bits)}")
     valid_edges = crossings(time, valid, threshold)
-    clock_edges = crossings(time, comparator_clock, threshold)
+    comparator_edges = crossings(time, comparator_clock, threshold)
     sample_falls = crossings(time, sample, threshold, rising=False)
-    windows = frame_windows(first_edge, period, frames)
+    windows = frame_windows(edges, frames)
     if windows[-1, 1] > time[-1]:
         raise MeasurementError("the record ends before the last frame's window")
     results = []
     for start, stop in windows:
+        cycle = (stop - start) / CYCLES
         valid_in = valid_edges[(valid_edges >= start) & (valid_edges < stop)]
-        clocks_in = clock_edges[(clock_edges >= start) & (clock_edges < stop)]
-        sampled = start + 1.5 * period
-        vin = float(sample_at(time, inputs, sampled)[0])
+        clocks_in = comparator_edges[(comparator_edges >= start) & (comparator_edges < stop)]
+
+        # read the input as the switches open, the code a quarter cycle after VALID
+        vin = float(sample_at(time, inputs, start + 1.5 * cycle)[0])
         code = None
         if valid_in.size:
-            strobe = valid_in[-1] + 0.25 * period
+            strobe = valid_in[-1] + 0.25 * cycle
             bits = [sample_at(time, wave, strobe)[0] > threshold for wave in data_bits]
             code = int(sum(int(bit) << (BITS - 1 - index) for index, bit in enumerate(bits)))
-        # the switches must be open at every comparison
+
+        # check the switches are open at every comparison
         margin = None
         if clocks_in.size:
             falls = sample_falls[(sample_falls >= start) & (sample_falls < clocks_in[0])]
@@ -220,13 +286,108 @@ def transition(inputs, fractions):
     return float(inputs[low] + (0.5 - fractions[low]) * (inputs[high] - inputs[low]) / span)
 
 
-def frame_clock(time, reset_n, clock, threshold):
-    """First rising clock edge after the single reset release, and the clock period."""
-    release = crossings(time, reset_n, threshold)
-    edges = crossings(time, clock, threshold)
-    if release.size != 1:
-        raise MeasurementError(f"expected one reset release, found {release.size}")
-    after = edges[edges > release[0]]
-    if edges.size < 3 or after.size == 0:
-        raise MeasurementError("too few clock edges")
-    return float(after[0]), float(np.median(np.diff(edges)))
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+STRESS_PAIRS = (("ds", 0, 2), ("gs", 1, 2), ("gd", 1, 0))
+
+
+def _spice_lines(text):
+    """Lines of a SPICE netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("a netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_devices(text, name):
+    """Ports of a subcircuit and its MOS devices as (device, drain, gate, source), nets in lower case."""
+    ports = None
+    devices = []
+    for line in _spice_lines(text):
+        fields = line.lower().split()
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name.lower():
+            if ports is not None:
+                raise MeasurementError(f"subcircuit {name} is defined twice")
+            ports = [field for field in fields[2:] if "=" not in field]
+            continue
+        if ports is None:
+            continue
+        if fields[0] == ".ends":
+            break
+        if fields[0][0] in "xm" and len(fields) > 5 and fields[5] in MOS_MODELS:
+            device = fields[0][1:] if fields[0][0] == "x" else fields[0]
+            devices.append((device.upper(), fields[1], fields[2], fields[3]))
+    if ports is None:
+        raise MeasurementError(f"no subcircuit {name}")
+    if not devices:
+        raise MeasurementError(f"subcircuit {name} holds no MOS device")
+    return ports, devices
+
+
+def instance_nets(text, instance):
+    """Nets on the ports of one instance line, in lower case."""
+    for line in _spice_lines(text):
+        fields = line.lower().split()
+        if fields[0] == instance.lower():
+            return [field for field in fields[1:-1] if "=" not in field]
+    raise MeasurementError(f"no instance {instance}")
+
+
+def read_pair_table(path):
+    """Largest voltage between two nets, keyed by the unordered pair, from 'net_a net_b volts' lines."""
+    pairs = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path} cannot be read") from error
+    if len(lines) < 2:
+        raise MeasurementError(f"{path} holds no pair")
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            volts = float(fields[2])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: expected two nets and a voltage") from error
+        if not np.isfinite(volts):
+            raise MeasurementError(f"{path}:{number}: not a finite voltage")
+        key = frozenset((fields[0].lower(), fields[1].lower()))
+        pairs[key] = max(pairs.get(key, 0.0), abs(volts))
+    return pairs
+
+
+def device_stress(ports, devices, nets, instance, pairs, ground="0"):
+    """Drain-source, gate-source and gate-drain maxima of every device of one instance.
+
+    ports and devices come from subcircuit_devices, nets from instance_nets.
+    Internal nets are looked up as instance.net. Returns (volts, device,
+    pair) tuples, worst first.
+    """
+    if len(ports) != len(nets):
+        raise MeasurementError(f"{instance} connects {len(nets)} nets to {len(ports)} ports")
+    outside = dict(zip(ports, nets))
+
+    def bench_net(net):
+        name = outside.get(net, f"{instance.lower()}.{net}")
+        return ground if name in ("0", "gnd") else name
+
+    stress = []
+    for device, *terminals in devices:
+        for pair, first, second in STRESS_PAIRS:
+            a, b = bench_net(terminals[first]), bench_net(terminals[second])
+            if a == b:
+                volts = 0.0
+            elif frozenset((a, b)) in pairs:
+                volts = pairs[frozenset((a, b))]
+            else:
+                raise MeasurementError(f"no voltage between {a} and {b} for {device} {pair}")
+            stress.append((volts, device, pair))
+    return sorted(stress, key=lambda item: -item[0])

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from benches import stimulus
 from guibisar import measure
 from guibisar.measure import MeasurementError
 
@@ -140,13 +141,13 @@ def synthetic_record(codes, inputs_lsb, drop_clock=None, extra_valid=None, late_
         for index in range(10):
             if (code >> (9 - index)) & 1:
                 high(bits[index], valid_edge, 12 * PERIOD)
-    return time, valid, clock, bits, inputs, sample
+    edges = FIRST_EDGE + PERIOD * np.arange(12 * frames + 2)
+    return time, valid, clock, bits, inputs, sample, edges
 
 
 def judge(record):
-    time, valid, clock, bits, inputs, sample = record
-    return measure.judge_frames(time, valid, clock, bits, inputs, sample, FIRST_EDGE, PERIOD,
-                                VDD / 2, len(CODES))
+    time, valid, clock, bits, inputs, sample, edges = record
+    return measure.judge_frames(time, valid, clock, bits, inputs, sample, edges, VDD / 2, len(CODES))
 
 
 def test_sixteen_ideal_frames_are_good():
@@ -202,15 +203,15 @@ def test_swapped_inputs_score_no_good_frame():
 
 
 def test_a_record_too_short_for_its_frames_fails():
-    time, valid, clock, bits, inputs, sample = synthetic_record(CODES[:8], measure.code_centre_lsb(CODES[:8]))
+    time, valid, clock, bits, inputs, sample, edges = synthetic_record(CODES[:8], measure.code_centre_lsb(CODES[:8]))
     with pytest.raises(MeasurementError):
-        measure.judge_frames(time, valid, clock, bits, inputs, sample, FIRST_EDGE, PERIOD, VDD / 2, 16)
+        measure.judge_frames(time, valid, clock, bits, inputs, sample, edges, VDD / 2, 16)
 
 
 def test_judging_needs_ten_data_bits():
-    time, valid, clock, bits, inputs, sample = synthetic_record(CODES, measure.code_centre_lsb(CODES))
+    time, valid, clock, bits, inputs, sample, edges = synthetic_record(CODES, measure.code_centre_lsb(CODES))
     with pytest.raises(MeasurementError):
-        measure.judge_frames(time, valid, clock, bits[:9], inputs, sample, FIRST_EDGE, PERIOD, VDD / 2, 16)
+        measure.judge_frames(time, valid, clock, bits[:9], inputs, sample, edges, VDD / 2, 16)
 
 
 # Spectrum
@@ -276,23 +277,274 @@ def test_an_undecided_or_inverted_transition_fails(inputs, fractions):
         measure.transition(inputs, fractions)
 
 
-# Frame clock
+# Clock edges
 
-def test_frame_clock_finds_the_first_edge_after_reset():
+def test_clock_edges_start_at_the_first_rising_edge_after_reset():
     time = np.arange(0, 60e-9, 10e-12)
     clock = np.where((time % PERIOD) > PERIOD / 2, VDD, 0.0)
     reset_n = np.where(time > 20e-9, VDD, 0.0)
-    first, period = measure.frame_clock(time, reset_n, clock, VDD / 2)
-    print("frame clock:", first, period)
-    assert period == pytest.approx(PERIOD, rel=1e-3)
-    assert first == pytest.approx(3.5 * PERIOD, abs=20e-12)
+    edges = measure.clock_edges(time, reset_n, clock, VDD / 2)
+    print("clock edges:", edges[:3])
+    assert edges[0] == pytest.approx(3.5 * PERIOD, abs=20e-12)
+    assert np.diff(edges) == pytest.approx([PERIOD] * (edges.size - 1), abs=20e-12)
 
 
-def test_frame_clock_refuses_a_record_without_one_reset_release():
+def test_clock_edges_refuse_a_record_without_one_reset_release():
     time = np.arange(0, 60e-9, 10e-12)
     clock = np.where((time % PERIOD) > PERIOD / 2, VDD, 0.0)
     with pytest.raises(MeasurementError):
-        measure.frame_clock(time, np.zeros_like(time), clock, VDD / 2)
+        measure.clock_edges(time, np.zeros_like(time), clock, VDD / 2)
     pulses = np.where((time > 10e-9) & (time < 15e-9) | (time > 30e-9), VDD, 0.0)
     with pytest.raises(MeasurementError):
-        measure.frame_clock(time, pulses, clock, VDD / 2)
+        measure.clock_edges(time, pulses, clock, VDD / 2)
+
+
+# Windows and strobes from a clock on a 50 ps grid
+
+def gridded_clock(cycles, tau=15e-12, delay=30e-12, step=50e-12):
+    """Bench clock with RC edges, rising at (n + 0.5) periods plus delay, linearized onto a grid.
+
+    Returns the record, reset released at 20 ns, and the true rising edges after reset.
+    """
+    start = 3.5 * PERIOD + delay
+    time = np.arange(0, start + (cycles + 0.75) * PERIOD, step)
+    since = (time - start) % PERIOD
+    high_end = 1 - np.exp(-0.5 * PERIOD / tau)
+    clock = VDD * np.where(since < PERIOD / 2, 1 - np.exp(-since / tau),
+                           high_end * np.exp(-(since - PERIOD / 2) / tau))
+    reset_n = np.where(time > 20e-9, VDD, 0.0)
+    true_edges = start + tau * np.log(2) + PERIOD * np.arange(cycles + 1)
+    return time, reset_n, clock, true_edges
+
+
+def test_windows_follow_the_clock_over_the_convert_record():
+    time, reset_n, clock, true_edges = gridded_clock(193)
+    edges = measure.clock_edges(time, reset_n, clock, VDD / 2)
+    windows = measure.frame_windows(edges, 16)
+    expected = true_edges[0] + PERIOD * (12 * np.arange(17) + 0.5)
+    print("window drift:", np.max(np.abs(windows[:, 0] - expected[:-1])))
+    assert windows.shape == (16, 2)
+    assert windows[:, 0] == pytest.approx(expected[:-1], abs=30e-12)
+    assert windows[:, 1] == pytest.approx(expected[1:], abs=30e-12)
+
+
+def test_windows_refuse_a_lost_edge_or_a_short_record():
+    edges = FIRST_EDGE + PERIOD * np.arange(12 * 16 + 1)
+    assert measure.frame_windows(edges, 16).shape == (16, 2)
+    with pytest.raises(MeasurementError):
+        measure.frame_windows(np.delete(edges, 100), 16)
+    with pytest.raises(MeasurementError):
+        measure.frame_windows(np.insert(edges, 50, edges[50] + PERIOD / 2), 16)
+    with pytest.raises(MeasurementError):
+        measure.frame_windows(edges[:-1], 16)
+    with pytest.raises(MeasurementError):
+        measure.frame_windows(edges, 0)
+
+
+def test_count_in_windows_takes_the_start_and_leaves_the_end():
+    windows = np.array([[0.0, 1.0], [1.0, 2.0]])
+    assert measure.count_in_windows([0.0, 0.5, 1.0, 1.5, 2.0], windows) == [2, 2]
+    assert measure.count_in_windows([], windows) == [0, 0]
+
+
+def test_cycle_strobes_lie_half_a_cycle_after_their_edges():
+    edges = FIRST_EDGE + PERIOD * np.arange(30)
+    strobes = measure.cycle_strobes(edges, [1, 4, 29])
+    assert strobes == pytest.approx(FIRST_EDGE + PERIOD * np.array([1.5, 4.5, 29.5]), abs=1e-15)
+    with pytest.raises(MeasurementError):
+        measure.cycle_strobes(edges, [0])
+    with pytest.raises(MeasurementError):
+        measure.cycle_strobes(edges, [30])
+    with pytest.raises(MeasurementError):
+        measure.cycle_strobes(edges, [2.5])
+
+
+def test_strobes_read_bit_without_drift_over_the_testmode_record():
+    frames = 30
+    cycles = 12 * frames + 1
+    time, reset_n, clock, true_edges = gridded_clock(cycles)
+    pattern = np.random.default_rng(1).integers(0, 2, cycles + 1)
+    # BIT takes each cycle's decision 1 ns after the edge that starts it
+    index = np.searchsorted(true_edges + 1e-9, time, side="right") - 1
+    bit = np.where(index >= 0, VDD * pattern[np.clip(index, 0, None)], 0.0)
+    held = (12 * np.arange(frames)[:, None] + np.arange(4, 13)).ravel()
+
+    # the median period drifts a cycle early by the last frames
+    all_edges = measure.crossings(time, clock, VDD / 2)
+    first = measure.clock_edges(time, reset_n, clock, VDD / 2)[0]
+    drifted = first + (held + 0.5) * np.median(np.diff(all_edges))
+    drifted_bits = measure.sample_at(time, bit, drifted) > VDD / 2
+    print("median-period strobes misread", np.count_nonzero(drifted_bits != pattern[held].astype(bool)))
+    assert np.any(drifted_bits != pattern[held].astype(bool))
+
+    edges = measure.clock_edges(time, reset_n, clock, VDD / 2)
+    strobes = measure.cycle_strobes(edges, held)
+    assert np.max(np.abs(strobes - true_edges[held] - PERIOD / 2)) < 50e-12
+    bits = measure.sample_at(time, bit, strobes) > VDD / 2
+    assert np.array_equal(bits, pattern[held].astype(bool))
+
+
+# Convert stimulus against a converter without redundancy
+
+def sar_codes(inputs_lsb, gain, shifts=None):
+    """Binary SAR with transitions at (k - 512) / gain LSB; shifts moves a bit's decisions, in LSB.
+
+    A wrong decision is never corrected, so the later bits saturate toward the transition.
+    """
+    shifts = shifts or {}
+    codes = []
+    for level in inputs_lsb:
+        code = 0
+        for bit in range(9, -1, -1):
+            trial = code | (1 << bit)
+            if level >= (trial - 512) / gain + shifts.get(bit, 0.0):
+                code = trial
+        codes.append(code)
+    return np.array(codes)
+
+
+def convert_inputs():
+    inputs = np.array(stimulus.deck_inputs(stimulus.CONVERT_DECK))
+    print("convert inputs:", inputs)
+    return inputs
+
+
+def test_sar_model_matches_the_ideal_quantizer():
+    levels = np.linspace(-520, 520, 2001) + 0.123
+    assert np.array_equal(sar_codes(levels, 1.0), ideal_codes(levels))
+
+
+def test_convert_inputs_cover_the_ends_and_both_sides_of_the_first_transitions():
+    inputs = convert_inputs()
+    assert inputs.size == 16
+    assert np.all(np.abs(inputs) * measure.LSB_V <= 0.85)
+    assert np.all(inputs != 0)
+    assert np.count_nonzero(inputs * measure.LSB_V > 0.75) >= 2
+    assert np.count_nonzero(inputs * measure.LSB_V < -0.75) >= 2
+    assert np.all(np.sign(inputs[1:]) != np.sign(inputs[:-1])), "consecutive frames must swing"
+    for code in (128, 256, 384, 640, 768, 896):
+        edge = (code - 512) / stimulus.NOMINAL_GAIN
+        below = inputs[(inputs > edge - 3.5) & (inputs < edge)]
+        above = inputs[(inputs > edge) & (inputs < edge + 3.5)]
+        assert below.size == 1 and above.size == 1, f"no probe pair at {code}"
+        assert edge - below[0] > 2.0 and above[0] - edge > 2.0, f"probe at {code} too close"
+    for gain in stimulus.GAINS:
+        fraction = gain * inputs % 1
+        assert np.all((fraction > 0.15) & (fraction < 0.85)), f"an input sits on a code edge at gain {gain}"
+
+
+def test_an_ideal_converter_at_the_fitted_gain_passes():
+    inputs = convert_inputs()
+    gain = stimulus.NOMINAL_GAIN
+    line = measure.linearity(inputs, sar_codes(inputs, gain))
+    print(f"ideal at {gain}:", line["slope"], line["max_error_lsb"])
+    assert line["plausible"]
+    assert line["slope"] == pytest.approx(gain, abs=0.002)
+    assert line["max_error_lsb"] < 1.0
+
+
+@pytest.mark.parametrize("shift", [3.0, -3.0])
+@pytest.mark.parametrize("halves", [(256, 768), (256,), (768,)])
+def test_a_shifted_decision_after_the_msb_fails_linearity(shift, halves):
+    inputs = convert_inputs()
+
+    def codes_with_shift(levels):
+        shifted = sar_codes(levels, stimulus.NOMINAL_GAIN, {8: shift})
+        plain = sar_codes(levels, stimulus.NOMINAL_GAIN)
+        keep = np.array([768 if level > 0 else 256 for level in levels])
+        return np.where(np.isin(keep, halves), shifted, plain)
+
+    line = measure.linearity(inputs, codes_with_shift(inputs))
+    print(f"bit 8 shifted {shift:+} LSB at {halves}:", line["max_error_lsb"])
+    assert line["max_error_lsb"] > 2.0
+
+
+def test_a_shift_of_two_lsb_is_left_to_the_model():
+    inputs = convert_inputs()
+    line = measure.linearity(inputs, sar_codes(inputs, stimulus.NOMINAL_GAIN, {8: 2.0}))
+    assert line["max_error_lsb"] < 2.0
+
+
+# Device stress
+
+SWITCH = """* switch
+.subckt sw VIN VOUT G VDD VSS
+XM1 VOUT G VIN VSS sg13_lv_nmos w=2u l=0.13u
+XM2 G NODE VDD VDD
++ sg13_lv_pmos w=1u l=0.13u
+XC1 NODE VSS cap_cmim w=5e-6 l=5e-6
+.ends
+"""
+BENCH = "X1 in out gate vdd 0 sw\n"
+
+
+def stress_pairs(**volts):
+    pairs = {frozenset(("in", "out")): 0.1, frozenset(("gate", "in")): 1.2, frozenset(("gate", "out")): 1.2,
+             frozenset(("gate", "x1.node")): 0.3, frozenset(("gate", "vdd")): 1.0,
+             frozenset(("x1.node", "vdd")): 0.9}
+    pairs.update({frozenset(key.split("_")): value for key, value in volts.items()})
+    return pairs
+
+
+def test_subcircuit_devices_reads_mos_only_and_joins_continuations():
+    ports, devices = measure.subcircuit_devices(SWITCH, "sw")
+    print("devices:", devices)
+    assert ports == ["vin", "vout", "g", "vdd", "vss"]
+    assert devices == [("M1", "vout", "g", "vin"), ("M2", "g", "node", "vdd")]
+    assert measure.instance_nets(BENCH, "x1") == ["in", "out", "gate", "vdd", "0"]
+
+
+def test_subcircuit_devices_refuse_a_missing_or_empty_cell():
+    with pytest.raises(MeasurementError):
+        measure.subcircuit_devices(SWITCH, "other")
+    with pytest.raises(MeasurementError):
+        measure.subcircuit_devices(".subckt sw A B\nR1 A B 1k\n.ends\n", "sw")
+    with pytest.raises(MeasurementError):
+        measure.instance_nets(BENCH, "x2")
+
+
+@pytest.mark.parametrize("first, second", [(1.45, 1.60), (1.60, 1.45)])
+def test_device_stress_picks_the_worst_pair_in_either_order(first, second):
+    ports, devices = measure.subcircuit_devices(SWITCH, "sw")
+    pairs = stress_pairs(gate_in=first, **{"x1.node_vdd": second})
+    stress = measure.device_stress(ports, devices, measure.instance_nets(BENCH, "x1"), "x1", pairs)
+    print("stress:", stress[:3])
+    worst = (1.60, "M1", "gs") if first > second else (1.60, "M2", "gs")
+    assert stress[0] == worst
+    assert len(stress) == 6
+
+
+def test_device_stress_maps_ground_and_ports():
+    ports, devices = measure.subcircuit_devices(SWITCH.replace("VIN VSS", "VSS VSS"), "sw")
+    pairs = stress_pairs(**{"out_0": 0.7, "gate_0": 1.3})
+    stress = measure.device_stress(ports, devices, ["in", "out", "gate", "vdd", "gnd"], "x1", pairs)
+    assert (1.3, "M1", "gs") in stress and (0.7, "M1", "ds") in stress
+
+
+def test_device_stress_refuses_a_missing_pair_or_port():
+    ports, devices = measure.subcircuit_devices(SWITCH, "sw")
+    pairs = stress_pairs()
+    del pairs[frozenset(("gate", "x1.node"))]
+    with pytest.raises(MeasurementError):
+        measure.device_stress(ports, devices, ["in", "out", "gate", "vdd", "0"], "x1", pairs)
+    with pytest.raises(MeasurementError):
+        measure.device_stress(ports, devices, ["in", "out", "gate", "vdd"], "x1", stress_pairs())
+
+
+def test_pair_table_keeps_the_larger_of_both_orders(tmp_path):
+    path = tmp_path / "stress.txt"
+    path.write_text("net_a net_b max_v\na b 1.2\nb a 1.4\na 0 -0.3\n")
+    pairs = measure.read_pair_table(path)
+    assert pairs[frozenset(("a", "b"))] == pytest.approx(1.4)
+    assert pairs[frozenset(("a", "0"))] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("text", ["", "net_a net_b max_v\n", "net_a net_b max_v\na b\n",
+                                  "net_a net_b max_v\na b volts\n", "net_a net_b max_v\na b nan\n"])
+def test_pair_table_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "stress.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_pair_table(path)
+    with pytest.raises(MeasurementError):
+        measure.read_pair_table(tmp_path / "absent.txt")

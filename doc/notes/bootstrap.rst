@@ -6,12 +6,18 @@ Design
 
 The switch is the classic bootstrapped NMOS of Abo and Gray. While SAMPLE is
 low, the boost capacitor CB is charged to VDD by MC and MR, and the gate of MS
-is held at VSS through MT and MD. When SAMPLE rises, MXS pulls PASS_G down, MP
-connects the top of CB to the gate, and MB puts the bottom of CB on the input,
-so the gate rides VDD above VIN. MXG then holds PASS_G on the bottom plate for
-the rest of tracking. MT has its gate at VDD and limits the voltage across MD,
-and MDP holds the node between them at VDD while tracking. SAMPLE_B comes from
-a local inverter, and MR turns on two inverter delays after it.
+is held at VSS through the discharge path. When SAMPLE rises, MXS pulls PASS_G
+down, MP connects the top of CB to the gate, and MB puts the bottom of CB on the
+input, so the gate rides VDD above VIN. MXG then holds PASS_G on the bottom
+plate for the rest of tracking. SAMPLE_B comes from a local inverter, and MR
+turns on two inverter delays after it.
+
+The gate discharges through MT or MV into CASCODE, then through MU and MD to
+VSS. MT's gate is on BOOST_HI, which follows GATE while MP conducts, so MT
+drops only about a threshold while the gate is boosted. MU has its gate at VDD
+and takes the rest, about VIN, and MDP holds its source at VDD while tracking.
+MV has its gate at VDD and carries the discharge once GATE is below VDD, so a
+low input turns off about as fast as a high one.
 
 .. list-table:: Devices (L = 0.13 um)
    :header-rows: 1
@@ -23,10 +29,10 @@ a local inverter, and MR turns on two inverter delays after it.
      - 15 um, 6 fingers, VOUT on the drain
      - switch
    * - CB
-     - cap_cmim 24 um x 24 um, 0.87 pF
+     - cap_cmim 27 um x 27 um, 1.10 pF
      - boost capacitor
    * - MB, MR
-     - 2 um, 4 um
+     - 2 um, 6 um
      - bottom plate to the input, bottom plate reset
    * - MC, MP
      - PMOS 2 um, 6 um, wells on BOOST_HI
@@ -34,9 +40,12 @@ a local inverter, and MR turns on two inverter delays after it.
    * - MX, MXG, MXS
      - 1 um each
      - control of PASS_G
-   * - MT, MD, MDP
+   * - MT, MV
+     - 4 um, 8 um
+     - gate discharge into CASCODE, gates on BOOST_HI and VDD
+   * - MU, MD, MDP
      - 8 um, 8 um, PMOS 1 um
-     - gate discharge with its stress limiter
+     - stress limiter with its gate at VDD, discharge switch, limiter's source at VDD while tracking
    * - MIP, MIN and four 1 um devices
      - minimum
      - SAMPLE_B and the delay for MR
@@ -44,8 +53,9 @@ a local inverter, and MR turns on two inverter delays after it.
 Results
 -------
 
-All figures come from benches/sampler.sp with the schematic of cells/bootstrap.sch
-and the kit models, run through ``signoff sim`` at each corner.
+All figures come from benches/sampler.sp with the schematic of cells/bootstrap.sch,
+the extracted comparator and the kit models, run through ``signoff sim`` at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -55,69 +65,88 @@ and the kit models, run through ``signoff sim`` at each corner.
      - ss_1p08V_m20C
      - ff_1p32V_85C
    * - sfdr_dbc
-     - 89.8
-     - 87.7
-     - 89.5
+     - 96.2
+     - 88.8
+     - 93.3
    * - pedestal_mv
-     - 13.4
+     - 13.5
      - 10.1
-     - 17.7
+     - 17.9
    * - ron_max_ohm (0.1 to 1.0 V)
-     - 62.8
-     - 88.0
+     - 62.9
+     - 88.6
      - 55.9
    * - power_uw, both switches
-     - 4.9
-     - 3.7
-     - 6.6
-   * - gate drive while tracking
-     - 1.12 V
-     - 1.02 V
-     - 1.22 V
+     - 5.9
+     - 4.4
+     - 7.8
+   * - stress_max_v
+     - 1.30
+     - 1.21
+     - 1.44
+
+At ss with 1.08 V and 85 C the same bench gives 91.5 dBc, 10.2 mV, 93.9 ohm and
+1.18 V. With the first discharge path and the same comparator it gave 90.9 and
+93.9 dBc, 10.1 and 17.8 mV and 88.0 and 55.9 ohm at ss_1p08V_m20C and
+ff_1p32V_85C.
 
 The third harmonic sets the SFDR at every corner. Because the input is near
-half the sample rate, every frame settles a step of nearly full scale, and the
-held samples differ from a sine fit by 0.023 to 0.027 mV rms, far under a
-quarter LSB. The first frame after the
-reset differs from a sine fit by 0.05 to 0.13 mV, against 0.047 mV at most for
-the others, so the first SAMPLE pulse already samples. A tt run with three
+half the sample rate, every frame settles a step of nearly full scale. With the
+first discharge path the held samples differed from a sine fit by 0.023 to
+0.027 mV rms, far under a quarter LSB, and the first frame after the reset by
+0.05 to 0.13 mV, so the first SAMPLE pulse already samples. A tt run with three
 mismatch samples gave an SFDR from 88.9 to 89.6 dBc. One run takes 225 s of
 CPU at tt, close to the 4 min budget. In an 8-frame comparison, removing the
 on-resistance monitor saved about 17%.
 
 An AC run at tt with SAMPLE low gives 8.1 to 9.7 fF from the switch on VOUT
-over 0.1 to 1.0 V. The figures above were taken with an 8 um NMOS gate standing
+over 0.1 to 1.0 V. The first figures were taken with an 8 um NMOS gate standing
 in for the comparator input, which adds 10.4 to 15.7 fF. The sampler bench now
 carries the comparator itself, held in reset as it is while the switches track,
-and gives 95.5, 90.8 and 93.6 dBc at tt, ss and ff in CI. In the whole lane,
+and with the first discharge path it gave 95.5, 90.8 and 93.6 dBc at tt, ss and
+ff in CI. In the whole lane,
 the convert bench's gain of 1.014 to 1.018 codes per LSB puts the top-plate
 parasitic at about 1.4 to 1.8% of the array, inside the 2% budget.
 
 Stress
 ------
 
-No device has more than VDD between two terminals in a steady state, except
-across the boosted nets GATE and BOOST_HI. A 4-frame probe of the waveforms
-found these transients above VDD.
+The kit's model files for sg13_lv devices state a maximum drain-source voltage
+of 1.5 V, and their safe-operating-area check flags gate-source, gate-drain,
+gate-bulk, drain-source, drain-bulk and source-bulk voltages above 1.6 V. The
+switch is held to 1.5 V on every pair of terminals.
 
-.. list-table::
+The sampler bench prints ``stress_max_v``, the largest drain-source,
+gate-source or gate-drain voltage of any device of one switch over the whole
+run, and logs the device and the pair. It takes the switch on the sampled sine
+(0.125 to 0.975 V) and the on-resistance monitor, whose input ramps over the full
+0.1 to 1.0 V. The deck writes the largest difference between every two nets of
+each switch at the simulator's own time points, since the discharge transient
+lasts about 20 ps and a resampled grid would miss it, and the script maps each
+device's terminals onto those nets from the cell's netlist. A net that the deck
+did not measure fails the run.
+
+Every device counts, the pass devices included. While MS conducts, its gate
+rides VDD above its channel, so its gate-source and gate-drain voltages are the
+bootstrapped VDD plus the transient of the closing edge, which is the design's
+intent and stays within the limit. The gate-bulk voltage of a boosted device
+exceeds VDD across a formed channel by design and is not counted.
+
+.. list-table:: Worst pairs in the sampler bench
    :header-rows: 1
 
-   * - Terminals
-     - When
+   * - Corner
      - Worst
-   * - MS gate to VOUT
-     - switch closing on a full-scale step
-     - 1.23 V at ss (VDD + 0.15 V), 1.34 V at ff
-   * - MC gate to drain, MXG gate to drain
-     - switch closing
-     - VDD + 0.07 V
-   * - MT drain to source (drain on GATE)
-     - gate discharge, about 20 ps
-     - 1.60 V at ss
-   * - BOOST_LO below VSS
-     - bottom plate reset
-     - 0.19 V at tt
+     - Next
+   * - tt_1p20V_27C
+     - 1.30 V, MD drain-source (DISCHARGE above VDD at the hold edge)
+     - 1.29 V, MR gate-drain
+   * - ss_1p08V_m20C
+     - 1.21 V, MD drain-source
+     - 1.18 V, MLP2 drain-source and MS gate-drain
+   * - ff_1p32V_85C
+     - 1.44 V, MR gate-drain (BOOST_LO 0.1 V below VSS as the gate boosts)
+     - 1.40 V, MD drain-source
 
 VIN and VOUT stay inside 0.1 to 1.0 V, so no junction on them is forward biased.
 
@@ -139,6 +168,32 @@ the drive at ss to 1.0 V, and MS shrank to 15 um.
 Discharge devices of 16 um made the gate fall faster but loaded GATE, and the
 on-resistance at ss rose to 126 ohm. Devices of 2 um let the pedestal grow to
 22 mV at ff with HD3 at -70 dBc, so 8 um was kept.
+
+The first discharge path had MT with its gate at VDD between GATE and MD.
+When SAMPLE fell, MD pulled MT's source down within about 20 ps while GATE,
+still tied to CB through MP, was at VIN plus VDD, and MT's drain-source voltage
+peaked at 1.60 V at ff_1p32V_85C and 1.63 V at ss_1p08V_m20C with the input at
+1.0 V (one switch on 1.15 pF, outside CI). A weak MD with a delayed strong one
+beside it still left 1.59 V at ss, and a 16 um MT 1.49 V at ff. While MT
+conducts, its source cannot rise above VDD less its gate-source voltage, which
+leaves VIN plus a threshold across it, about 1.5 V at ss. MT's gate now rides BOOST_HI and MU with its gate at VDD takes the
+drop, so no pair exceeds 1.44 V at any corner.
+
+A discharge through MT and MU alone, both 8 um, turned a 0.1 V input off 21 ps
+later than a 1.0 V one at ff, against 6.5 ps before, with a bow of 5.3 ps at
+mid-range against 0.8 ps, and the sampler's SFDR at ff fell to 80.7 dBc with the schematic
+comparator. MV, with its gate at VDD, carries the discharge once GATE is below
+VDD and brings the bow back to 1.8 ps (one switch on 1.15 pF, outside CI). It
+cost about 20 mV of gate drive, so the on-resistance rose from 88 to 94 ohm at
+ss_1p08V_m20C and reached 98.9 ohm at ss with 1.08 V and 85 C. A 4 um MV cost
+half as much drive but left a 2.8 ps bow. CB grew from 0.87 pF (24 um square)
+to 1.10 pF (27 um square), which gives back the drive at ss for about 0.6 mV
+more pedestal at ff.
+
+As the gate boosts at the rising edge of SAMPLE, CB's top plate drops while MR
+still holds its bottom plate, and BOOST_LO dipped 0.15 V below VSS at ff, which
+put 1.46 V from LO_RESET to BOOST_LO across MR. MR of 6 um holds the dip to
+0.1 V.
 
 The operating point failed (gmin and source stepping) once the comparator
 stand-in hung on the floating top plates, and ngspice continued from a

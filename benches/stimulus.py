@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Input frames of the convert and testmode benches."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONVERT_DECK = ROOT / "benches" / "convert.sp"
+TESTMODE_DECK = ROOT / "benches" / "testmode.sp"
+BEGIN = "* input frames, written by benches/stimulus.py"
+END = "* end of input frames"
+
+# fitted codes per LSB of the convert runs with the extracted comparator: ss, nominal, tt, ff
+GAINS = (1.0222, 1.0245, 1.0246, 1.0267)
+NOMINAL_GAIN = 1.0245
+TRANSITIONS = (768, 256, 896, 128, 640, 384)
+PROBE_CODES = 2.5
+END_INPUTS = (482.0, 460.0)
+SEARCH_LSB = 0.3
+MSB_SWEEP = tuple(0.25 * step - 0.875 for step in range(8))
+SWEEP_STEP = 0.5
+SWEEP_MARGIN = 0.75
+
+
+def sweep_768():
+    """Inputs of the 768 sweep, centred at the nominal gain's transition and reaching every gain's with margin."""
+    centre = 256 / NOMINAL_GAIN
+    reach = max(abs(256 / gain - centre) for gain in GAINS) + SWEEP_MARGIN
+    steps = int(np.ceil(reach / SWEEP_STEP - 1e-9))
+    return tuple(centre + SWEEP_STEP * step for step in range(-steps, steps + 1))
+
+
+def edge_distance(input_lsb):
+    """Distance in codes from the input to the nearest code edge, worst over GAINS."""
+    return min(min(gain * input_lsb % 1, 1 - gain * input_lsb % 1) for gain in GAINS)
+
+
+def clear_of_edges(target, window=SEARCH_LSB):
+    """Input within window of target, on a 0.01 LSB grid, farthest from every gain's code edges."""
+    candidates = np.round(np.arange(target - window, target + window + 1e-9, 0.01), 2)
+    return float(max(candidates, key=lambda value: (round(edge_distance(value), 3), -abs(value - target))))
+
+
+def convert_frames():
+    """Sixteen (input in LSB, purpose) pairs in frame order, swinging sign every frame.
+
+    Each probe sits at the centre of the code 2.5 codes from a transition at
+    the nominal gain, moved by up to 0.3 LSB away from every gain's code edges.
+    """
+    high, low = [], []
+    for end in END_INPUTS:
+        high.append((clear_of_edges(end, 0.5), "end"))
+        low.append((clear_of_edges(-end, 0.5), "end"))
+    for code in TRANSITIONS:
+        side = high if code > 512 else low
+        for offset, label in ((PROBE_CODES, "+"), (-PROBE_CODES, "-")):
+            target = (code - 512 + offset) / NOMINAL_GAIN
+            side.append((clear_of_edges(target), f"{code} {label}"))
+    return [frame for pair in zip(high, low) for frame in pair]
+
+
+def testmode_frames():
+    """(mode, TM_CODE, input in LSB) of every testmode frame, in order."""
+    frames = [("normal", 0, level) for level in MSB_SWEEP]
+    frames += [("test", 512, level) for level in MSB_SWEEP]
+    frames += [("normal", 0, level) for level in sweep_768()]
+    frames += [("test", 768, level) for level in sweep_768()]
+    return frames
+
+
+def sweeps():
+    """(first frame, frames, mode, edge) of each testmode sweep."""
+    result, first = [], 0
+    for mode, edge, levels in (("normal", 512, MSB_SWEEP), ("test", 512, MSB_SWEEP),
+                               ("normal", 768, sweep_768()), ("test", 768, sweep_768())):
+        result.append((first, len(levels), mode, edge))
+        first += len(levels)
+    return result
+
+
+def pwl(name, nodes, levels):
+    """PWL source holding levels[k] from frame k's mid-point on, with 100 ps steps."""
+    points = [f"0 {levels[0]}"]
+    for frame in range(1, len(levels)):
+        change = 12 * frame - 6
+        points.append(f"{{t0+{change}*tclk}} {levels[frame - 1]} {{t0+{change}*tclk+100p}} {levels[frame]}")
+    return f"{name} {nodes} PWL({' '.join(points)})"
+
+
+def input_sources(count):
+    plus = [f"{{vcm+vd{frame}/2}}" for frame in range(count)]
+    minus = [f"{{vcm-vd{frame}/2}}" for frame in range(count)]
+    return [pwl("VINP", "inp_source 0", plus), pwl("VINN", "inn_source 0", minus)]
+
+
+def convert_block():
+    frames = convert_frames()
+    lines = [BEGIN, "* frame, input in LSB, code at the nominal gain, probe"]
+    for index, (level, label) in enumerate(frames):
+        code = int(np.floor(NOMINAL_GAIN * level + 512))
+        lines.append(f"* {index:2d} {level:8.2f} {code:5d}  {label}")
+    lines += [f".param vd{index}={{{level:.2f}*lsb}}" for index, (level, _) in enumerate(frames)]
+    lines += input_sources(len(frames))
+    lines.append(END)
+    return lines
+
+
+def testmode_block():
+    frames = testmode_frames()
+    lines = [BEGIN, "* frame, mode, TM_CODE, input in LSB"]
+    for index, (mode, code, level) in enumerate(frames):
+        lines.append(f"* {index:2d} {mode:6s} {code:4d} {level:8.3f}")
+    lines += [f".param vd{index}={{{level:.3f}*lsb}}" for index, (_, _, level) in enumerate(frames)]
+    lines += input_sources(len(frames))
+    lines.append(pwl("VTM", "tm 0", ["{vdd}" if mode == "test" else "0" for mode, _, _ in frames]))
+    lines.append(pwl("VTMC9", "tmc9 0", ["{vdd}" if code & 512 else "0" for _, code, _ in frames]))
+    lines.append(pwl("VTMC8", "tmc8 0", ["{vdd}" if code & 256 else "0" for _, code, _ in frames]))
+    lines.append(END)
+    return lines
+
+
+def replace_block(text, block):
+    """Deck text with the lines from BEGIN to END replaced by block."""
+    lines = text.splitlines()
+    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
+        raise ValueError("the deck must hold one block of input frames")
+    start, stop = lines.index(BEGIN), lines.index(END)
+    if stop < start:
+        raise ValueError("the block of input frames ends before it begins")
+    return "\n".join(lines[:start] + block + lines[stop + 1:]) + "\n"
+
+
+def deck_inputs(path):
+    """Differential inputs in LSB of the deck's frames, from its vd parameters in frame order."""
+    found = {}
+    for match in re.finditer(r"^\.param vd(\d+)=\{(-?[0-9.]+)\*lsb\}\s*$", pathlib.Path(path).read_text(), re.M):
+        found[int(match.group(1))] = float(match.group(2))
+    if not found or sorted(found) != list(range(len(found))):
+        raise ValueError(f"{path} has no complete set of vd parameters")
+    return [found[index] for index in range(len(found))]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="fail if a deck differs from its frames")
+    args = parser.parse_args()
+    stale = []
+    for deck, block in ((CONVERT_DECK, convert_block()), (TESTMODE_DECK, testmode_block())):
+        text = deck.read_text()
+        updated = replace_block(text, block)
+        if updated == text:
+            print(f"stimulus: {deck.name} is up to date")
+        elif args.check:
+            stale.append(deck.name)
+        else:
+            deck.write_text(updated)
+            print(f"stimulus: wrote {deck.name}")
+    if stale:
+        print(f"stimulus: {', '.join(stale)} differ from benches/stimulus.py", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

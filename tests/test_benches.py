@@ -1,0 +1,192 @@
+"""Tests of the benches' post scripts on synthetic runs."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from benches import power_post, sampler_post, stimulus, testmode_post
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PERIOD = 1 / 150e6
+VDD = 1.2
+START = 3.5 * PERIOD
+
+
+def power_record(frames=2, clocks=(10, 10), valid=(1, 1)):
+    """Clock, reset, VALID and comparator clock of a run with the given pulses in each frame."""
+    time = np.arange(0, START + (12 * frames + 1) * PERIOD, 25e-12)
+    since = (time - PERIOD / 2) % PERIOD
+    table = {"time": time, "v(clk)": np.where(since < PERIOD / 2, VDD, 0.0),
+             "v(rst_n)": np.where(time > 20e-9, VDD, 0.0)}
+    comparator = np.zeros_like(time)
+    strobe = np.zeros_like(time)
+    for frame in range(frames):
+        begin = START + 12 * frame * PERIOD
+        for cycle in range(12 - clocks[frame], 12):
+            edge = begin + (cycle + 0.5) * PERIOD + 0.4e-9
+            comparator[(time >= edge) & (time < edge + 0.3 * PERIOD)] = VDD
+        for pulse in range(valid[frame]):
+            edge = begin + 12 * PERIOD + 0.5e-9 - 3 * pulse * PERIOD
+            strobe[(time >= edge) & (time < edge + PERIOD)] = VDD
+    table["v(valid)"] = strobe
+    table[power_post.CLOCK] = comparator
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="", fmt="%.9e")
+
+
+def test_power_frames_with_one_valid_and_ten_clocks_are_counted():
+    counts = power_post.count_pulses(power_record(), VDD / 2, 2)
+    print("counts:", counts)
+    assert counts == [(1, 10), (1, 10)]
+
+
+@pytest.mark.parametrize("clocks, valid, expected", [
+    ((11, 10), (1, 1), [(1, 11), (1, 10)]),
+    ((10, 9), (1, 1), [(1, 10), (1, 9)]),
+    ((10, 10), (2, 1), [(2, 10), (1, 10)]),
+    ((10, 10), (1, 0), [(1, 10), (0, 10)]),
+])
+def test_power_frames_count_extra_and_missing_pulses(clocks, valid, expected):
+    assert power_post.count_pulses(power_record(clocks=clocks, valid=valid), VDD / 2, 2) == expected
+
+
+def run_post(script, run_dir):
+    environment = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
+                          env=environment, cwd=ROOT)
+
+
+def test_power_post_prints_bad_frames(tmp_path):
+    write_table(tmp_path / "power.txt", power_record(clocks=(10, 11)))
+    result = run_post("power_post.py", tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "bad_frames = 1" in result.stdout.splitlines()
+
+
+def test_power_post_fails_without_a_record(tmp_path):
+    result = run_post("power_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "bad_frames" not in result.stdout
+    table = power_record()
+    del table["v(valid)"]
+    write_table(tmp_path / "power.txt", table)
+    assert run_post("power_post.py", tmp_path).returncode != 0
+
+
+def test_power_post_fails_on_a_record_too_short_for_two_frames(tmp_path):
+    table = power_record()
+    keep = table["time"] < START + 20 * PERIOD
+    write_table(tmp_path / "power.txt", {name: wave[keep] for name, wave in table.items()})
+    assert run_post("power_post.py", tmp_path).returncode != 0
+
+
+SWITCH_CELL = """.subckt bootstrap VIN VOUT SAMPLE VDD VSS
+XMS VOUT GATE VIN VSS sg13_lv_nmos w=15u l=0.13u ng=6 m=1
+XMT GATE BOOST_HI CASCODE VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+.ends
+"""
+SAMPLER_DECK = "sampler\nXswp inp outp sample vdd_sw 0 bootstrap\nXmon mon_in mon_out sample_mon vdd_mon 0 bootstrap\n"
+
+
+def stress_table(monitor_gate_in):
+    lines = ["net_a net_b max_v"]
+    for prefix, nets in (("xswp", ("inp", "outp")), ("xmon", ("mon_in", "mon_out"))):
+        vin, vout = nets
+        gate = f"{prefix}.gate"
+        lines += [f"{vout} {vin} 0.9", f"{gate} {vin} 1.2", f"{gate} {vout} 1.25",
+                  f"{gate} {prefix}.boost_hi 0.05", f"{gate} {prefix}.cascode 0.6",
+                  f"{prefix}.boost_hi {prefix}.cascode 0.55"]
+    lines[2 + 6] = f"xmon.gate mon_in {monitor_gate_in}"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("monitor_gate_in, expected", [(1.1, (1.25, "MS", "gd", "Xswp")),
+                                                       (1.4, (1.4, "MS", "gs", "Xmon"))])
+def test_sampler_stress_names_the_worst_device_of_either_switch(tmp_path, monitor_gate_in, expected):
+    (tmp_path / "cells.spice").write_text(SWITCH_CELL)
+    (tmp_path / "run.sp").write_text(SAMPLER_DECK)
+    (tmp_path / "stress.txt").write_text(stress_table(monitor_gate_in))
+    worst = sampler_post.switch_stress(tmp_path)
+    print("worst:", worst)
+    assert worst == expected
+
+
+def test_sampler_stress_fails_on_a_net_the_deck_did_not_measure(tmp_path):
+    (tmp_path / "cells.spice").write_text(SWITCH_CELL.replace("CASCODE VSS", "TAP VSS"))
+    (tmp_path / "run.sp").write_text(SAMPLER_DECK)
+    (tmp_path / "stress.txt").write_text(stress_table(1.1))
+    with pytest.raises(sampler_post.measure.MeasurementError):
+        sampler_post.switch_stress(tmp_path)
+
+
+def synthetic_testmode(edges, drop_edge=None):
+    """Controller outputs of the testmode frame plan for a converter with the given transitions."""
+    frames = stimulus.testmode_frames()
+    cycles = 12 * len(frames) + 1
+    time = np.arange(0, START + (cycles + 0.5) * PERIOD, 25e-12)
+    since = (time - PERIOD / 2) % PERIOD
+    clock = np.where(since < PERIOD / 2, VDD, 0.0)
+    if drop_edge is not None:
+        clock[np.abs(time - (START + drop_edge * PERIOD)) < PERIOD / 4] = 0.0
+    table = {"time": time, "v(clk)": clock, "v(rst_n)": np.where(time > 20e-9, VDD, 0.0)}
+    waves = {name: np.zeros_like(time) for name in ("v(valid)", "v(bit)", "v(data9)", "v(data8)", "v(tm)")}
+    difference = np.zeros_like(time)
+    for frame, (mode, code, level) in enumerate(frames):
+        begin = START + 12 * frame * PERIOD
+        difference[time >= begin - 6 * PERIOD] = level * power_post.measure.LSB_V
+        above = level > edges[(mode, 768 if level > 100 else 512)]
+        launch = 1e-9
+        if mode == "normal":
+            out = (time >= begin + 12 * PERIOD + launch) & (time < begin + 24 * PERIOD + launch)
+            waves["v(valid)"][out & (time < begin + 13 * PERIOD + launch)] = VDD
+            msb = level > edges[("normal", 512)] if level < 100 else True
+            waves["v(data9)"][out] = VDD * msb
+            waves["v(data8)"][out] = VDD * (above if level > 100 else 0)
+        else:
+            # held decisions on BIT in cycles 4 to 11 and cycle 0 of the next frame; cycle 3 shows the MSB
+            waves["v(bit)"][(time >= begin + 3 * PERIOD + launch) & (time < begin + 4 * PERIOD + launch)] = VDD
+            held = (time >= begin + 4 * PERIOD + launch) & (time < begin + 13 * PERIOD + launch)
+            waves["v(bit)"][held] = VDD * above
+    table.update(waves)
+    table["v(inp_source)"] = 0.55 + difference / 2
+    table["v(inn_source)"] = 0.55 - difference / 2
+    return table
+
+
+CENTRE = 256 / stimulus.NOMINAL_GAIN
+EDGES = {("normal", 512): 0.3, ("test", 512): -0.2, ("normal", 768): CENTRE + 0.3, ("test", 768): CENTRE - 0.4}
+
+
+def test_testmode_transitions_of_a_known_converter():
+    found = testmode_post.transitions(synthetic_testmode(EDGES), VDD / 2)
+    print("transitions:", found)
+    assert found[("normal", 512)] == pytest.approx(0.25, abs=1e-6)
+    assert found[("test", 512)] == pytest.approx(-0.25, abs=1e-6)
+    assert found[("normal", 768)] == pytest.approx(CENTRE + 0.25, abs=1e-3)
+    assert found[("test", 768)] == pytest.approx(CENTRE - 0.25, abs=1e-3)
+
+
+def test_testmode_swapped_modes_read_in_both_orders():
+    swapped = {("normal", 512): -0.2, ("test", 512): 0.3, ("normal", 768): CENTRE - 0.4, ("test", 768): CENTRE + 0.3}
+    found = testmode_post.transitions(synthetic_testmode(swapped), VDD / 2)
+    assert found[("test", 512)] - found[("normal", 512)] == pytest.approx(0.5, abs=1e-6)
+    assert found[("test", 768)] - found[("normal", 768)] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_testmode_fails_on_a_lost_clock_edge_or_a_short_record():
+    with pytest.raises(testmode_post.measure.MeasurementError):
+        testmode_post.transitions(synthetic_testmode(EDGES, drop_edge=200), VDD / 2)
+    table = synthetic_testmode(EDGES)
+    keep = table["time"] < START + 300 * PERIOD
+    with pytest.raises(testmode_post.measure.MeasurementError):
+        testmode_post.transitions({name: wave[keep] for name, wave in table.items()}, VDD / 2)

@@ -50,7 +50,7 @@ M20, M21, M40 to M47        pmos, nmos   0.84, 0.55       EN latch, off the timi
 Threshold against length
 ------------------------
 
-At ss, 1.08 V and -20 C the pair sees 0.53 V of common mode and the latch needs Vtn + |Vtp| out of 1.08 V, so the lengths come from a threshold sweep at that corner. The threshold is taken at a drain current of 100 nA times W/L with |Vds| = VDD/2 and W = 2 um. The halo implants make the short devices the slow ones, so the threshold falls as the length grows.
+At ss, 1.08 V and -20 C the pair sees 0.53 V of common mode and the latch needs Vtn + ``|Vtp|`` out of 1.08 V, so the lengths come from a threshold sweep at that corner. The threshold is taken at a drain current of 100 nA times W/L with ``|Vds|`` = VDD/2 and W = 2 um. The halo implants make the short devices the slow ones, so the threshold falls as the length grows.
 
 ========= ========== ========== ========== ========== ========== ==========
 L (um)    Vtn ss     Vtp ss     Vtn tt     Vtp tt     Vtn ff     Vtp ff

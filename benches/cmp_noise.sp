@@ -57,8 +57,11 @@ Rtemp kelvin 0 1meg
 
 .control
 set num_threads=1
+
+* stop short of the next clock edge, where a failing fast-corner step once voided the run
+let tstop = 0.9 * tclk
 save v(xcmp.clk_eval) v(xcmp.dp) v(xcmp.dn) v(xcmp.xp) v(xcmp.xn) v(kelvin)
-tran 5p $&tclk 0 20p
+tran 5p $&tstop 0 20p
 
 * integration from the tail clock edge until the latch outputs fall 5% of VDD
 let common_x = (v(xcmp.xp) + v(xcmp.xn)) / 2
@@ -85,7 +88,7 @@ set band = $&band
 * repeat with the input reversed for the integration gain at the same instant
 alter vinp dc = $&vcm - $&vdiff / 2
 alter vinn dc = $&vcm + $&vdiff / 2
-tran 5p $&tclk 0 20p
+tran 5p $&tstop 0 20p
 let common_x = (v(xcmp.xp) + v(xcmp.xn)) / 2
 let split_d = v(xcmp.dp) - v(xcmp.dn)
 let limit = 0.95 * vdd

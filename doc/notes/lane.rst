@@ -27,3 +27,8 @@ Top plate below 0.1 V during the 256-unit raise
 -----------------------------------------------
 
 At a full-scale input the low top plate dips to about 0.08 V for a few hundred picoseconds when the other group's plates pull on the reference as the 256 group rises, then settles at its value. The architecture keeps each top plate between 0.1 and 1.0 V for the stress rule. The dip forward-biases nothing (a junction needs about -0.3 V), and the convert bench prints it as top_min_v. It is left open.
+
+Top-plate load above its budget
+-------------------------------
+
+The resized comparator has twice the input pair width, and its drawn wiring adds to the top plates as well, so the fitted gain rose from 1.014 to 1.018 codes per LSB to 1.022 at ss_1p08V_m20C, 1.025 at tt_1p20V_27C and 1.027 at ff_1p32V_85C (convert runs with the extracted comparator). The top-plate parasitics are now about 2.4% of the array against the architecture's 2%, and codes clip beyond about plus and minus 0.877 V at ff. The best-fit line removes the gain error, and every DC input stays within 0.85 V, so no row moves. The convert probes and the testmode sweep are placed from these gains, and the stimulus notes say how to update them. The wider pair was kept because it carries the smaller offset shift of the comparator notes.

@@ -123,6 +123,15 @@ Tail       shift, rms  delay, ss
 
 The comparator uses 2.5 um, which leaves about a tenth of the delay row and a third of the offset row as margin. Every noise figure in the table counts the reset kT/C, which the first noise bench left out. The chosen sizes cost about 10 uW more than the first at tt and make the ff corner slower than tt, because the narrow tail limits the current most there.
 
+Layout
+------
+
+``layout/comparator.tcl`` draws the cell in Magic with the kit's device generators (``make layout`` writes build/layout/comparator.gds). It takes every size from one table that matches the schematic. The cell is 17.40 um by 43.56 um, in three rows: the clock buffer, the core and the output stages. The input pair is a common-centroid quad (halves A and B of M1 and M2 in ABBA order) with a dummy at each end whose terminals are all on VSS, so LVS drops them. The core and the output rows are mirrored about the centre line, and XP and XN run between VSS shields so that neither couples to CLK_EVAL or to the inputs. The sixteen integration capacitors sit on Metal5 and TopMetal1 over the core, DP's on the left and DN's on the right. Every row has a ptap rail below its NMOS devices and an ntap rail above its PMOS devices, and the project's rule script finds every N+ area within 5.75 um of a substrate tie. The ports and the probed nets (CLK_EVAL, DP, DN, XP, XN) are labelled on metal in the top cell.
+
+.. image:: ../comparator_layout.png
+
+In the final CI run the cell passes the kit's DRC deck with no marker and matches the schematic in LVS, with 101 fF of extracted wiring. That wiring slows the 1 mV decision by about 0.34 ns at ss_1p08V_m20C (1.62 ns extracted against 1.28 ns on the schematic), mostly from about 10 fF each on XP and XN and on DP and DN. Magic draws the cap_cmim units 1.15 um on a side where the schematic has 1.145 um, about 1% more capacitance, which LVS accepts.
+
 Failures met
 ------------
 

@@ -24,40 +24,51 @@ It runs on sg13_lv devices from 1.08 to 1.32 V over -20 to 85 C, from a 0.9 V re
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/guibisar.toml` of CI on the schematic netlists (xschem leaves, hand-written adc_core, kit models), at the worst of the three corners unless the row names one corner. Nothing is extracted or modelled yet.
+Every figure below comes from one CI run of `signoff run` on signoff/guibisar.toml and signoff/comparator.toml, at the worst of the three corners unless the row names one corner. The comparator and its clock buffer are drawn in Magic and simulated extracted in every bench. The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models). The behavioural model is not built yet.
 
 | Row | Limit | Value | Worst corner | From | Run |
 |---|---|---|---|---|---|
-| function_typical | 16 good frames | 16 | tt_1p20V_27C | schematic | convert |
-| function | 16 good frames | 16 at every corner | all three | schematic | convert |
-| dc_linearity | at most 2 LSB | 0.49 LSB | tt_1p20V_27C | schematic | convert |
-| dc_linearity_mismatch | at most 2 LSB, 5 samples | 0.78 LSB | tt_1p20V_27C, sample 1 | schematic | convert, fixed seeds |
-| sampler_sfdr | at least 62 dBc | 90.8 dBc | ss_1p08V_m20C | schematic | sampler |
-| comparator_delay | at most 1.8 ns | 1.12 ns | ss_1p08V_m20C | schematic, not yet drawn | cmp_delay |
-| comparator_noise | at most 0.35 LSB | 0.27 LSB (0.47 mV) | ff_1p32V_85C | schematic, .noise estimate | cmp_noise |
-| power | at most 1.0 mW | 0.334 mW | tt_1p20V_27C | schematic, synthesized controller | power |
-| testmode_msb | at most 1 LSB | 0 LSB, resolved to 0.125 LSB | all three | schematic | testmode |
+| function_typical | 16 good frames | 16 | tt_1p20V_27C | schematic, extracted comparator | convert |
+| function | 16 good frames | 16 at every corner | all three | schematic, extracted comparator | convert |
+| dc_linearity | at most 2 LSB | 0.29 LSB | ss_1p08V_m20C | schematic, extracted comparator | convert |
+| dc_linearity_mismatch | at most 2 LSB, 5 samples | 0.87 LSB | tt_1p20V_27C, sample 2 | schematic, extracted comparator | convert, fixed seeds |
+| sampler_sfdr | at least 62 dBc | 88.8 dBc | ss_1p08V_m20C | schematic | sampler |
+| comparator_delay | at most 1.8 ns | 1.62 ns | ss_1p08V_m20C | extracted | cmp_delay, in both configurations |
+| comparator_noise | at most 0.35 LSB | 0.25 LSB (0.45 mV) | ff_1p32V_85C | extracted, .noise estimate with reset kT/C | cmp_noise |
+| power | at most 1.0 mW | 0.362 mW | tt_1p20V_27C | schematic, extracted comparator, synthesized controller | power |
+| testmode_msb | at most 1 LSB | 0 LSB, resolved to 0.125 LSB | all three | schematic, extracted comparator | testmode |
 | model_sndr | at least 54 dB | not measured | | model not built | |
 | model_agreement | at most 1 LSB | not measured | | model not built | |
 | logic_bench, logic_reset | 0 | not measured | | bench not built | |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured | | flow not built | |
 | model_sndr_stretch (stretch) | at least 57 dB | not measured | | model not built | |
-| fast_clock (stretch) | 16 good frames at 200 MHz | 16 at every corner | all three | schematic | convert |
+| fast_clock (stretch) | 16 good frames at 200 MHz | 16 at every corner | all three | schematic, extracted comparator | convert |
 
-The open rows stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN, not a sign-off.
+The project adds rows of its own:
+
+| Row | Limit | Value | Worst corner | From | Run |
+|---|---|---|---|---|---|
+| comparator_offset_shift | at most 1.76 mV rms, 16 samples | 1.10 mV rms | tt_1p20V_27C | extracted | cmp_offset, fixed seeds |
+| switch_stress | at most 1.5 V | 1.44 V | ff_1p32V_85C | schematic | sampler |
+| power_frames | 0 frames | 0 | tt_1p20V_27C | schematic, extracted comparator, synthesized controller | power |
+
+The drawn comparator alone (signoff/comparator.toml) passes DRC and LVS, resolves 1 mV in 1.62 ns at ss_1p08V_m20C, and ends in SIGNOFF PASS. The project's own rule script finds every N+ area within 5.75 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. Every block's shortest bench also ran outside CI at the crossings of the specification's ranges, and every row held there (doc/crossings.rst).
+
+The open rows stand in `signoff/pending` with their reasons, so the verdict of signoff/guibisar.toml is SIGNOFF OPEN, not a sign-off.
 
 ![Transfer curve](doc/transfer.png)
 
-The figure shows the sixteen codes of the convert bench at tt_1p20V_27C on the schematic, with each code's error from the best-fit line. The datasheet in `doc/datasheet.rst` gives the per-corner figures, the power split and the CPU time of each bench.
+The figure shows the sixteen codes of the convert bench at tt_1p20V_27C, with each code's error from the best-fit line. The datasheet in `doc/datasheet.rst` gives the per-corner figures, the power split and the CPU time of each bench, and `doc/comparator_layout.png` shows the drawn comparator.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`, which the project needs and which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with numpy, pytest, matplotlib and the klayout module, and the sign-off tool `signoff`, which the project needs and which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the co-simulation controller and the synthesized controller, runs the convert bench at tt_1p20V_27C, prints the sixteen codes and draws `build/transfer.png` |
-| `make test` | runs the measurement tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | runs the measurement tests, the layout rule script on the drawn comparator, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make crossings` | runs every block's shortest bench at the crossings, outside CI, and writes `build/crossings/table.rst` |
 
 While designing, run one bench at one corner:
 
@@ -70,11 +81,13 @@ signoff sim signoff/guibisar.toml convert --corner tt_1p20V_27C
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells (bootstrap, cdac, plate_driver, comparator, vref_decap) |
+| layout/ | the Magic script that draws the comparator and its clock buffer |
+| crossings/ | the configuration of the passives-against-transistors crossings, run outside CI |
 | spice/ | adc_core, the hand-written level above the leaves |
 | rtl/ | sar_ctrl, the controller |
 | benches/ | ngspice decks, their post-processing scripts and the controller's co-simulation wrapper |
 | guibisar/ | measurement code (frames, best-fit line, transitions, SFDR) |
-| scripts/ | synthesis, netlist conversion and plotting |
+| scripts/ | synthesis, netlist conversion, the layout rule check, the crossing table and plotting |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet, and design notes that record each failure met with its cause and fix |
-| tests/ | pytest tests of the measurement and conversion code |
+| tests/ | pytest tests of the measurement, conversion and rule-check code, and the planted faults (tests/faults/) |

@@ -67,7 +67,7 @@ corner.
    * - sfdr_dbc
      - 96.2
      - 88.8
-     - 93.3
+     - 93.2
    * - pedestal_mv
      - 13.5
      - 10.1

@@ -20,13 +20,12 @@ REQUIRED = ["time", "v(valid)", "v(bit)", "v(data9)", "v(data8)", "v(inp_source)
 HELD_CYCLES = np.arange(4, 13)
 
 
-def frame_decisions(table, edges, threshold, frame, mode, edge):
+def frame_decisions(table, edges, windows, valid_edges, threshold, frame, mode, edge):
     """Share of 1 decisions of one frame on the edge it tests."""
     time = table["time"]
     if mode == "normal":
-        start, stop = measure.frame_windows(edges, frame + 1)[frame]
-        valid = measure.crossings(time, table["v(valid)"], threshold)
-        valid = valid[(valid >= start) & (valid < stop)]
+        start, stop = windows[frame]
+        valid = valid_edges[(valid_edges >= start) & (valid_edges < stop)]
         if valid.size != 1:
             raise measure.MeasurementError(f"frame {frame} has {valid.size} VALID pulses")
         strobe = valid[0] + 0.25 * (stop - start) / measure.CYCLES
@@ -46,8 +45,8 @@ def transitions(table, threshold):
 
     # find the rising clock edges after reset
     edges = measure.clock_edges(time, table["v(rst_n)"], table["v(clk)"], threshold)
-    if edges.size < measure.CYCLES * FRAMES + 1:
-        raise measure.MeasurementError(f"{edges.size} clock edges, too few for {FRAMES} frames")
+    windows = measure.frame_windows(edges, FRAMES)
+    valid_edges = measure.crossings(time, table["v(valid)"], threshold)
     inputs = table["v(inp_source)"] - table["v(inn_source)"]
 
     # locate each sweep's transition, reading the input as the switches open
@@ -55,7 +54,8 @@ def transitions(table, threshold):
     for first, count, mode, edge in SWEEPS:
         frames = np.arange(first, first + count)
         levels = measure.sample_at(time, inputs, edges[measure.CYCLES * frames + 2]) / measure.LSB_V
-        shares = [frame_decisions(table, edges, threshold, frame, mode, edge) for frame in frames]
+        shares = [frame_decisions(table, edges, windows, valid_edges, threshold, frame, mode, edge)
+                  for frame in frames]
         for level, share in zip(levels, shares):
             print(f"testmode_post: {mode:6s} edge {edge} input {level:9.3f} LSB share of ones {share:.3f}")
         found[(mode, edge)] = measure.transition(levels, shares)

@@ -47,6 +47,7 @@ save v(q)
 setplot const
 let tstop = tclk - 200e-12
 let offsets = vector(2)
+let pinned = 0
 let point = 0
 while point < 2
   let low = -span
@@ -75,7 +76,19 @@ while point < 2
     let trial = trial + 1
   end
   let offsets[point] = (low + high) / 2
+  if low <= -span
+    let pinned = 1
+  end
+  if high >= span
+    let pinned = 1
+  end
   let point = point + 1
+end
+
+* An offset beyond the span leaves the search at its edge, which is no measurement, so no figure is printed.
+if pinned > 0
+  echo "cmp_offset: an offset lies outside plus and minus the search span"
+  quit 1
 end
 
 * report in millivolts

@@ -75,7 +75,7 @@ Testbenches
 
 The estimate also counts the reset kT/C of the two integration nodes. When the reset devices open, each of DP and DN keeps a sample of kT/C, so the difference carries 2kT/C. The bench measures the node capacitance with a 1 GHz AC probe while DP and DN are held at VDD, and the integration gain from two transients with the 1 mV input reversed (the change of DP - DN at the end of integration over the change of input). The reset noise divided by that gain is added in quadrature and printed as ``reset_noise_mv``, beside ``integration_noise_mv``. The estimate still leaves out the noise of the regeneration phase, the gain that the latch adds before it takes over, the reset noise of XP and XN, and the clock jitter.
 
-``benches/cmp_offset.sp`` finds the offset at 0.53 V and at 0.78 V of common mode, the MSB and the second decision, and prints both and their difference (``shift_mv``). Each trial holds the input on the top plates of two arrays in the sampling state through 10 Mohm, starts from the reset phase and makes one decision. Eleven trials of a bisection over plus and minus 32 mV give the offset to 31 uV at each common mode, and the same mismatch sample is kept through all 22 trials. The row comparator_offset_shift holds the spread of ``shift_mv`` over sixteen fixed-seed samples at tt_1p20V_27C to 1.76 mV rms (one LSB). Because the arrays hold charge, the kickback of each decision acts on them as it does in the lane.
+``benches/cmp_offset.sp`` finds the offset at 0.53 V and at 0.78 V of common mode, the MSB and the second decision, and prints both and their difference (``shift_mv``). Each trial holds the input on the top plates of two arrays in the sampling state through 10 Mohm, starts from the reset phase and makes one decision. Eleven trials of a bisection over plus and minus 32 mV give the offset to 31 uV at each common mode, and the same mismatch sample is kept through all 22 trials. A search that ends at either edge of the span prints no figure and fails the run, since the offset then lies outside it. The row comparator_offset_shift holds the spread of ``shift_mv`` over sixteen fixed-seed samples at tt_1p20V_27C to 1.76 mV rms (one LSB). Because the arrays hold charge, the kickback of each decision acts on them as it does in the lane.
 
 Results
 -------

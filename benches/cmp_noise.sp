@@ -121,10 +121,18 @@ alter @vinp[acmag] = 1
 * hold the comparator at the mean integration-node voltage
 alter vmid dc = $mid_level
 noise v(xcmp.dp, xcmp.dn) vinp dec 20 1e3 $band
-setplot
 let integration_mv = inoise_total * 1e3
 
 * add the reset kT/C of both integration nodes, referred through the integration gain
+* A gain or capacitance that is not positive is a failed measurement, so no figure is printed.
+if $gain <= 0
+  echo "cmp_noise: integration gain $gain is not positive"
+  quit 1
+end
+if $cnode <= 0
+  echo "cmp_noise: node capacitance $cnode is not positive"
+  quit 1
+end
 let reset_v = sqrt(2 * 1.380649e-23 * $kelvin / $cnode) / $gain
 let reset_mv = reset_v * 1e3
 let total_v = sqrt(inoise_total^2 + reset_v^2)

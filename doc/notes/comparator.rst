@@ -144,3 +144,5 @@ Failures met
 - Under mismatch the 1 mV input lies inside the offset, so a delay bench that needs both polarities to follow fails most samples. The bench keeps that strict rule for ``resolve_ns`` and prints ``resolve_any_ns`` and ``followed`` for mismatch runs.
 - With the EN latch in place, the noise bench's operating point (CLK held low) found the latch's disabled state, the comparator sat in reset and the noise read 985 LSB. A nodeset on ENB picks the enabled state.
 - The scratch configuration for the offset trade first copied signoff/guibisar.toml while it named the comparator's layout, so three variants simulated the same extracted cell and gave identical figures. The variants were rerun with ``--schematic`` and the layout key removed.
+- Under the planted pair-width fault, the noise bench's transient at ff_1p32V_85C stopped with "timestep too small" at node clk, exactly at the end of the run, where the next clock edge begins. The sign-off tool counts a voided run as no catch. The transients now stop at 0.9 of a clock period, well after the integration ends.
+- After the tail was widened from 2 to 2.5 um, the patch of that fault no longer applied, because its context held the tail's line of the layout script. The patch was written again against the final files, and the fault check of every CI run applies it.

@@ -107,13 +107,13 @@ The table is built from the final CI run of this revision, from a clean clone wi
 ============================ =============== ============= ========== ================================
 Bench                        Planned a run   Measured      Runs in CI Note
 ============================ =============== ============= ========== ================================
-convert                      8 min           7.5 min       11         three corners, 200 MHz, 5 samples
+convert                      8 min           6.4 min       11         three corners, 200 MHz, 5 samples
 sampler                      4 min           8.2 min       3          with the comparator on the top plates
 cmp_delay                    1 min           3 s           3
 cmp_noise                    1 min           1 s           3          three analyses and a .noise
 cmp_offset                   1 min           15 s          16         samples, 22 trials each
-testmode                     8 min           13.4 min      3          30 frames
-power                        15 min          12.7 min      1          two frames, the longest single run
+testmode                     8 min           12.7 min      3          30 frames
+power                        15 min          12.2 min      1          two frames, the longest single run
 fault pair_width_typo        (cmp_noise)     2 s           3          after the spec check
 comparator.toml              none            under 1 min   1          DRC, LVS, cmp_delay at 3 corners, 2 faults
 model                        3 min           not built     3
@@ -122,4 +122,4 @@ logic                        1 min           not built     1
 flow                         10 min          not built     1
 ============================ =============== ============= ========== ================================
 
-The spec check of signoff/guibisar.toml took 1330 s of wall time and 157 CPU minutes of analysis. The fault phase and the comparator's own configuration, which run after it, add under a minute, because their benches are the short comparator benches. The whole run took 1360 s (22.7 minutes). The testmode and sampler runs are over their planned budgets, and they are the first candidates to shorten when the model, agreement, logic and flow benches are added.
+The spec check of signoff/guibisar.toml took 1191 s of wall time and 146 CPU minutes of analysis. The fault phase and the comparator's own configuration, which run after it, add under a minute, because their benches are the short comparator benches. The whole run took 1216 s (20.3 minutes). The testmode and sampler runs are over their planned budgets, and they are the first candidates to shorten when the model, agreement, logic and flow benches are added.

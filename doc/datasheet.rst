@@ -112,8 +112,8 @@ sampler                      4 min           8.2 min       3          with the c
 cmp_delay                    1 min           3 s           3
 cmp_noise                    1 min           1 s           3          three analyses and a .noise
 cmp_offset                   1 min           15 s          16         samples, 22 trials each
-testmode                     8 min           12.7 min      3          30 frames
-power                        15 min          12.2 min      1          two frames, the longest single run
+testmode                     8 min           12.7 min      3          30 frames, the longest single run
+power                        15 min          12.2 min      1          two frames
 fault pair_width_typo        (cmp_noise)     2 s           3          after the spec check
 comparator.toml              none            under 1 min   1          DRC, LVS, cmp_delay at 3 corners, 2 faults
 model                        3 min           not built     3

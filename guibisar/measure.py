@@ -241,10 +241,15 @@ def score(results):
 
 
 def sfdr_dbc(samples, signal_bin):
-    """Spurious-free dynamic range of coherently sampled data, in dBc.
+    """Spurious-free dynamic range of coherently sampled data, in dBc."""
+    return spectrum(samples, signal_bin)["sfdr_db"]
 
-    The fundamental is the power in signal_bin; the largest spur is the
-    strongest other bin from 1 to N/2. No window is applied.
+
+def spectrum(samples, signal_bin):
+    """SNDR, SFDR and ENOB of coherently sampled data, with no window.
+
+    The signal is the power in signal_bin; noise and distortion are every
+    other bin from 1 to N/2. SFDR is taken against the strongest of those.
     """
     samples = _as_array(samples, "samples")
     count = samples.size
@@ -252,15 +257,45 @@ def sfdr_dbc(samples, signal_bin):
         raise MeasurementError("too few samples for a spectrum")
     if not 0 < signal_bin < count / 2:
         raise MeasurementError("signal bin outside 1 .. N/2-1")
+    if np.gcd(int(signal_bin), count) != 1:
+        raise MeasurementError("signal bin and record length share a factor, so the record repeats")
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    fundamental = power[signal_bin]
-    spurs = np.delete(power[1:], signal_bin - 1)
-    largest = spurs.max()
-    if fundamental <= 0:
+    signal = power[signal_bin]
+    if signal <= 0:
         raise MeasurementError("no signal in the signal bin")
-    if largest <= 0:
-        largest = fundamental * 1e-30
-    return float(10 * np.log10(fundamental / largest))
+    rest = np.delete(power[1:], signal_bin - 1)
+    floor = signal * 1e-30
+    sndr = 10 * np.log10(signal / max(rest.sum(), floor))
+    sfdr = 10 * np.log10(signal / max(rest.max(), floor))
+    return {"sndr_db": float(sndr), "sfdr_db": float(sfdr), "enob": float((sndr - 1.76) / 6.02)}
+
+
+def code_density(codes, bits=BITS):
+    """DNL and INL in LSB from the codes of a ramp that runs past both ends.
+
+    The end codes gather the over-range input, so they are left out. A code's
+    width is its count over the mean count of the inner codes, and INL is each
+    transition level's distance above the best-fit line through them.
+    """
+    codes = _as_array(codes, "codes")
+    top = 2**bits - 1
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > top:
+        raise MeasurementError(f"codes must be whole numbers from 0 to {top}")
+    counts = np.bincount(codes.astype(int), minlength=top + 1)
+    if counts[0] == 0 or counts[top] == 0:
+        raise MeasurementError("the ramp does not reach both end codes")
+    inner = counts[1:top].astype(float)
+    mean = inner.mean()
+    if mean < 4:
+        raise MeasurementError(f"{mean:.1f} hits a code is too few for code density")
+    dnl = inner / mean - 1
+    transitions = np.concatenate(([0.0], np.cumsum(inner / mean)))
+    index = np.arange(transitions.size)
+    slope, intercept = np.polyfit(index, transitions, 1)
+    inl = transitions - (slope * index + intercept)
+    return {"codes": np.arange(1, top), "dnl": dnl, "inl": inl[:-1],
+            "dnl_max": float(np.abs(dnl).max()), "inl_max": float(np.abs(inl).max()),
+            "missing": int(np.count_nonzero(inner == 0)), "hits": float(mean)}
 
 
 def transition(inputs, fractions):

@@ -245,6 +245,94 @@ def test_sfdr_ignores_dc_and_rejects_bad_input():
         measure.sfdr_dbc(np.full(64, np.nan), 31)
 
 
+def test_sndr_of_a_tone_with_known_noise_and_distortion():
+    # a tone of 1.0 with spurs of 1e-3 and 2e-3: SNDR = -10 log10(1e-6 + 4e-6)
+    samples = tone(4096, [(2039, 1.0), (3, 1e-3), (101, 2e-3)])
+    figures = measure.spectrum(samples, 2039)
+    print("spectrum:", figures)
+    assert figures["sndr_db"] == pytest.approx(53.01, abs=0.01)
+    assert figures["sfdr_db"] == pytest.approx(53.98, abs=0.01)
+    assert figures["enob"] == pytest.approx((53.01 - 1.76) / 6.02, abs=0.01)
+
+
+def test_sndr_of_an_ideal_ten_bit_quantizer():
+    count = 4096
+    level = 512 * 10 ** (-0.5 / 20) * np.sin(2 * np.pi * 2039 * np.arange(count) / count + 0.1)
+    codes = np.floor(level + 512)
+    figures = measure.spectrum(codes, 2039)
+    print("spectrum of an ideal quantizer at -0.5 dBFS:", figures)
+    assert figures["sndr_db"] == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=0.3)
+
+
+def test_sndr_refuses_a_record_that_repeats_or_is_garbled():
+    samples = tone(4096, [(2048 - 16, 1.0)])
+    with pytest.raises(MeasurementError):
+        measure.spectrum(samples, 2032)
+    with pytest.raises(MeasurementError):
+        measure.spectrum(["a"] * 64, 31)
+    with pytest.raises(MeasurementError):
+        measure.spectrum([], 31)
+
+
+def ramp_codes(edges_lsb, hits=32):
+    """Codes of a fine ramp through a quantizer with the given transition levels in LSB."""
+    inputs = np.arange(-520 * hits, 520 * hits) / hits + 0.5 / hits
+    return np.clip(np.searchsorted(np.asarray(edges_lsb), inputs, side="right"), 0, 1023)
+
+
+def ideal_edges():
+    return np.arange(1, 1024) - 512.0
+
+
+def test_code_density_of_an_ideal_quantizer_is_flat():
+    result = measure.code_density(ramp_codes(ideal_edges()))
+    print("ideal code density:", result["dnl_max"], result["inl_max"], result["missing"])
+    assert result["dnl_max"] < 0.05
+    assert result["inl_max"] < 0.05
+    assert result["missing"] == 0
+
+
+def test_code_density_finds_wide_and_missing_codes():
+    # code 300 takes the whole of code 301; codes 600 and 602 share code 601
+    edges = ideal_edges()
+    edges[300] += 1.0
+    edges[600] += 0.5
+    edges[601] -= 0.5
+    result = measure.code_density(ramp_codes(edges))
+    dnl = dict(zip(result["codes"], result["dnl"]))
+    print("codes 300, 301, 600, 601, 602:", dnl[300], dnl[301], dnl[600], dnl[601], dnl[602])
+    assert dnl[300] == pytest.approx(1.0, abs=0.05)
+    assert dnl[301] == pytest.approx(-1.0, abs=0.05)
+    assert dnl[600] == pytest.approx(0.5, abs=0.05)
+    assert dnl[601] == pytest.approx(-1.0, abs=0.05)
+    assert dnl[602] == pytest.approx(0.5, abs=0.05)
+    assert result["missing"] == 2
+    assert result["dnl_max"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_code_density_sign_of_a_bowed_transfer():
+    # Transitions raised by a half-sine bow of 0.5 LSB stand 0.5 (1 - 2/pi) above the
+    # best-fit line in the middle and 0.5 (2/pi) below it at the ends.
+    edges = ideal_edges() + 0.5 * np.sin(np.pi * np.arange(1023) / 1022)
+    result = measure.code_density(ramp_codes(edges))
+    middle = result["inl"][511]
+    print("bowed transfer, INL at code 512:", middle, "largest:", result["inl_max"])
+    assert middle == pytest.approx(0.5 * (1 - 2 / np.pi), abs=0.05)
+    assert result["inl_max"] == pytest.approx(1 / np.pi, abs=0.05)
+
+
+def test_code_density_refuses_a_short_ramp_or_garbled_codes():
+    codes = ramp_codes(ideal_edges())
+    with pytest.raises(MeasurementError):
+        measure.code_density(codes[codes < 1023])
+    with pytest.raises(MeasurementError):
+        measure.code_density(np.append(codes, 1024))
+    with pytest.raises(MeasurementError):
+        measure.code_density(np.append(codes, 3.5))
+    with pytest.raises(MeasurementError):
+        measure.code_density(np.arange(1024))
+
+
 def test_a_broken_frame_makes_the_linearity_figure_fail():
     result = judge(synthetic_record(CODES, measure.code_centre_lsb(CODES), drop_clock=(0, 2)))
     assert result["good_frames"] == 15

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Agreement bench: the sixteen DC frames on transistors and on the model."""
+
+import csv
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from guibisar import decks, measure, model  # noqa: E402
+from model_bench import block_parameters  # noqa: E402
+
+FRAMES = 16
+
+
+def transistor_frames(work):
+    """Run the convert deck at this corner and read its frames."""
+    folder = work / "convert"
+    decks.run((ROOT / "benches/convert.sp").read_text(), folder, "convert")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/convert_post.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    (folder / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasurementError(f"convert_post failed: {result.stderr.strip()}")
+    inputs, codes = [], []
+    with open(folder / "frames.csv") as handle:
+        for row in csv.DictReader(handle):
+            inputs.append(float(row["input_lsb"]))
+            codes.append(int(row["code"]))
+    if len(codes) != FRAMES:
+        raise measure.MeasurementError(f"the transistor run gave {len(codes)} frames, {FRAMES} expected")
+    return np.array(inputs), np.array(codes)
+
+
+def main():
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    params = block_parameters(work)
+    params_file = model.write_params(params, work / "model.params")
+    image = model.compile_model(work)
+
+    print("agreement_bench: sixteen DC frames on transistors")
+    inputs_lsb, transistor = transistor_frames(work)
+
+    # Run the model noiseless, because the transistor transient is.
+    print("agreement_bench: the same inputs on the model")
+    levels = work / "dc_inputs.txt"
+    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in inputs_lsb))
+    modelled = model.run(image, params_file, work, "dc", FRAMES,
+                         {"mode": "dc", "inputs": levels}, noiseless=True)
+
+    difference = modelled - transistor
+    with open(work / "agreement.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frame", "input_lsb", "transistor", "model", "difference"])
+        for frame in range(FRAMES):
+            writer.writerow([frame, f"{inputs_lsb[frame]:.3f}", transistor[frame], modelled[frame],
+                             difference[frame]])
+            print(f"agreement_bench: frame {frame:2d} input {inputs_lsb[frame]:8.2f} LSB "
+                  f"transistors {transistor[frame]:4d} model {modelled[frame]:4d}")
+    print(f"max_diff_lsb = {np.abs(difference).max():.0f}")
+    print(f"mean_diff_lsb = {difference.mean():.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, KeyError) as error:
+        print(f"agreement_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+// Top-plate capacitor array
+
+`timescale 1ps/1fs
+
+module cdac #(
+  parameter string SIDE = "p"
+) (
+  input  logic       sample,
+  input  logic       clk,
+  input  logic [8:0] plates,
+  input  real        held,
+  input  real        vin,
+  output real        top
+);
+
+  real        step [0:8];
+  real        leak_above;
+  real        leak_below;
+  real        droop;
+  real        last_time;
+  logic [8:0] held_plates;
+
+  initial begin
+    for (int group = 0; group < 9; group++)
+      step[group] = model_params::get($sformatf("array.%s.step%0d", SIDE, group));
+    leak_above = model_params::get($sformatf("leakage.%s.above_per_s", SIDE));
+    leak_below = model_params::get($sformatf("leakage.%s.below_per_s", SIDE));
+    droop = 0.0;
+    last_time = 0.0;
+    held_plates = 9'b0_1111_1111;
+  end
+
+  // Start the hold as the switch opens
+  always @(negedge sample) begin
+    #0.001;
+    held_plates = plates;
+    droop = 0.0;
+    last_time = $realtime;
+  end
+
+  // Let the off switch leak toward the input
+  // The droop is integrated on both clock edges, which are 3.3 ns apart, while the
+  // leakage moves a plate by well under 1 uV a step.
+  always @(clk) begin
+    real span;
+    if (!sample) begin
+      span = ($realtime - last_time) * 1.0e-12;
+      if (top > vin)
+        droop = droop - leak_above * (top - vin) * span;
+      else
+        droop = droop - leak_below * (top - vin) * span;
+    end
+    last_time = $realtime;
+  end
+
+  // Add each group's step to the held charge
+  always @(sample or plates or held_plates or held or droop or vin) begin
+    real level;
+    if (sample) begin
+      level = vin;
+    end else begin
+      level = held + droop;
+      for (int group = 0; group < 9; group++)
+        level = level + step[group] * (real'(plates[group]) - real'(held_plates[group]));
+    end
+    top = level;
+  end
+
+endmodule

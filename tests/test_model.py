@@ -1,0 +1,94 @@
+"""Known-answer tests of the real-number model and its parameter file."""
+
+import copy
+import numpy as np
+import pytest
+
+from guibisar import measure, model
+from guibisar.measure import MeasurementError
+
+UNIT_V = 0.9 / 512
+
+
+def ideal_params(attenuation=1.0, offset_v=0.0):
+    side = {"poly": [0.55, 1.0, 0.0, 0.0], "slope": [0.0, 0.0], "residue_rms_v": 0.0}
+    array = {"step_v": [UNIT_V * 2**group * attenuation for group in range(9)], "top_cap_f": 1.1e-12}
+    leakage = {"above_per_s": 0.0, "below_per_s": 0.0}
+    return {"corner": "tt_1p20V_27C", "temp_c": 27.0, "vdd": 1.2, "vref": 0.9, "seed": None, "cm_v": 0.55,
+            "sampler": {"p": dict(side), "n": dict(side)},
+            "array": {"p": dict(array), "n": dict(array)},
+            "comparator": {"cm_v": [0.55 + 0.02 * k for k in range(10)], "offset_v": [offset_v] * 10,
+                           "noise_v": 0.0},
+            "leakage": {"p": dict(leakage), "n": dict(leakage)}}
+
+
+def run_dc(tmp_path, params, inputs_lsb):
+    params_file = model.write_params(params, tmp_path / "model.params")
+    image = model.compile_model(tmp_path)
+    levels = tmp_path / "inputs.txt"
+    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in inputs_lsb))
+    return model.run(image, params_file, tmp_path, "dc", len(inputs_lsb),
+                     {"mode": "dc", "inputs": levels}, noiseless=True)
+
+
+def test_ideal_model_puts_code_centres_on_their_codes(tmp_path):
+    codes = np.array([3, 200, 511, 512, 513, 768, 1000, 1020])
+    inputs = measure.code_centre_lsb(codes)
+    result = run_dc(tmp_path, ideal_params(), inputs)
+    print("ideal model:", list(zip(codes, result)))
+    assert list(result) == list(codes)
+
+
+def test_model_offset_and_attenuation_move_codes_the_right_way(tmp_path):
+    # An offset of +2 LSB on the comparator reads 2 codes low; 2% attenuation spreads codes by 2%.
+    inputs = measure.code_centre_lsb(np.array([300, 512, 900]))
+    shifted = run_dc(tmp_path, ideal_params(offset_v=2 * measure.LSB_V), inputs)
+    print("offset of +2 LSB:", shifted)
+    assert list(shifted) == [298, 510, 898]
+    spread = run_dc(tmp_path, ideal_params(attenuation=0.98), inputs)
+    print("attenuation 0.98:", spread)
+    assert list(spread) == [296, 512, 908]
+
+
+def test_model_clips_over_range_inputs_without_wrap(tmp_path):
+    result = run_dc(tmp_path, ideal_params(), [600.0, -600.0, 700.0, -700.0])
+    assert list(result) == [1023, 0, 1023, 0]
+
+
+def test_parameters_are_refused_when_missing_or_garbled():
+    params = ideal_params()
+    pairs = model.flatten(params)
+    assert pairs["array.n.step8"] == pytest.approx(0.45)
+    assert pairs["comparator.offset9"] == 0.0
+    broken = copy.deepcopy(params)
+    del broken["leakage"]["n"]
+    with pytest.raises(MeasurementError):
+        model.flatten(broken)
+    broken = copy.deepcopy(params)
+    broken["array"]["p"]["step_v"] = broken["array"]["p"]["step_v"][:8]
+    with pytest.raises(MeasurementError):
+        model.flatten(broken)
+    broken = copy.deepcopy(params)
+    broken["comparator"]["noise_v"] = "nan"
+    with pytest.raises(MeasurementError):
+        model.flatten(broken)
+    broken = copy.deepcopy(params)
+    broken["array"]["n"]["step_v"][3] = -1e-3
+    with pytest.raises(MeasurementError):
+        model.flatten(broken)
+
+
+def test_codes_are_refused_when_garbled_or_short(tmp_path):
+    path = tmp_path / "x.codes"
+    path.write_text("12\n1023\n")
+    assert list(model.read_codes(path, 2)) == [12, 1023]
+    with pytest.raises(MeasurementError):
+        model.read_codes(path, 3)
+    path.write_text("12\nx\n")
+    with pytest.raises(MeasurementError):
+        model.read_codes(path, 2)
+    path.write_text("1024\n")
+    with pytest.raises(MeasurementError):
+        model.read_codes(path, 1)
+    with pytest.raises(MeasurementError):
+        model.read_codes(tmp_path / "none.codes", 1)

@@ -31,6 +31,8 @@ def transistor_frames(work):
     inputs, codes = [], []
     with open(folder / "frames.csv") as handle:
         for row in csv.DictReader(handle):
+            if not row["code"].isdigit():
+                raise measure.MeasurementError(f"frame {row['frame']} of the transistor run gave no code")
             inputs.append(float(row["input_lsb"]))
             codes.append(int(row["code"]))
     if len(codes) != FRAMES:

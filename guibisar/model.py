@@ -52,6 +52,9 @@ def flatten(params):
                 if value <= 0:
                     raise MeasurementError(f"step of group {group} on side {side} is not positive")
                 pairs[f"array.{side}.step{group}"] = value
+            # The other plate's move is measured in the conversion's direction: group 8 rises, the rest fall.
+            for group, value in enumerate(_list(array, "other_side_v", GROUPS)):
+                pairs[f"array.{side}.cross{group}"] = value if group == GROUPS - 1 else -value
             pairs[f"array.{side}.top_cap_f"] = _number(array["top_cap_f"], "top_cap_f")
             if pairs[f"array.{side}.top_cap_f"] <= 0:
                 raise MeasurementError(f"top-plate capacitance of side {side} is not positive")
@@ -116,10 +119,11 @@ def read_codes(path, count):
 
 def run(image, params_file, work, name, frames, settings, noiseless=False):
     """Run one record of the model and return its codes."""
-    work = pathlib.Path(work)
+    work = pathlib.Path(work).resolve()
     out = work / f"{name}.codes"
     out.unlink(missing_ok=True)
-    command = ["vvp", "-n", str(image), f"+params={params_file}", f"+out={out}", f"+frames={frames}"]
+    command = ["vvp", "-n", str(pathlib.Path(image).resolve()), f"+params={pathlib.Path(params_file).resolve()}",
+               f"+out={out}", f"+frames={frames}"]
     command += [f"+{key}={value}" for key, value in settings.items()]
     if noiseless:
         command.append("+noiseless")

@@ -34,8 +34,12 @@ module adc_model (
   sampler #(.SIDE("p"), .SEED(101)) sampler_p (.sample, .vin(vin_p), .slope(slope_p), .held(held_p));
   sampler #(.SIDE("n"), .SEED(202)) sampler_n (.sample, .vin(vin_n), .slope(slope_n), .held(held_n));
 
-  cdac #(.SIDE("p")) array_p (.sample, .clk, .plates(dac_p), .held(held_p), .vin(vin_p), .top(top_p));
-  cdac #(.SIDE("n")) array_n (.sample, .clk, .plates(dac_n), .held(held_n), .vin(vin_n), .top(top_n));
+  cdac #(.SIDE("p"), .OTHER("n")) array_p (
+    .sample, .clk, .plates(dac_p), .other_plates(dac_n), .held(held_p), .vin(vin_p), .top(top_p)
+  );
+  cdac #(.SIDE("n"), .OTHER("p")) array_n (
+    .sample, .clk, .plates(dac_n), .other_plates(dac_p), .held(held_n), .vin(vin_n), .top(top_n)
+  );
 
   comparator #(.SEED(303)) comparator (.clk, .en(cmp_en), .inp(top_p), .inn(top_n), .q(decision));
 

@@ -3,37 +3,45 @@
 `timescale 1ps/1fs
 
 module cdac #(
-  parameter string SIDE = "p"
+  parameter string SIDE = "p",
+  parameter string OTHER = "n"
 ) (
   input  logic       sample,
   input  logic       clk,
   input  logic [8:0] plates,
+  input  logic [8:0] other_plates,
   input  real        held,
   input  real        vin,
   output real        top
 );
 
   real        step [0:8];
+  real        coupling [0:8];
   real        leak_above;
   real        leak_below;
   real        droop;
   real        last_time;
   logic [8:0] held_plates;
+  logic [8:0] held_other;
 
   initial begin
-    for (int group = 0; group < 9; group++)
+    for (int group = 0; group < 9; group++) begin
       step[group] = model_params::get($sformatf("array.%s.step%0d", SIDE, group));
+      coupling[group] = model_params::get($sformatf("array.%s.cross%0d", OTHER, group));
+    end
     leak_above = model_params::get($sformatf("leakage.%s.above_per_s", SIDE));
     leak_below = model_params::get($sformatf("leakage.%s.below_per_s", SIDE));
     droop = 0.0;
     last_time = 0.0;
     held_plates = 9'b0_1111_1111;
+    held_other = 9'b0_1111_1111;
   end
 
   // Start the hold as the switch opens
   always @(negedge sample) begin
     #0.001;
     held_plates = plates;
+    held_other = other_plates;
     droop = 0.0;
     last_time = $realtime;
   end
@@ -54,14 +62,16 @@ module cdac #(
   end
 
   // Add each group's step to the held charge
-  always @(sample or plates or held_plates or held or droop or vin) begin
+  // The other side's steps reach this plate through the comparator's input devices.
+  always @(sample or plates or held_plates or other_plates or held_other or held or droop or vin) begin
     real level;
     if (sample) begin
       level = vin;
     end else begin
       level = held + droop;
       for (int group = 0; group < 9; group++)
-        level = level + step[group] * (real'(plates[group]) - real'(held_plates[group]));
+        level = level + step[group] * (real'(plates[group]) - real'(held_plates[group]))
+                + coupling[group] * (real'(other_plates[group]) - real'(held_other[group]));
     end
     top = level;
   end

@@ -12,11 +12,12 @@ UNIT_V = 0.9 / 512
 
 def ideal_params(attenuation=1.0, offset_v=0.0):
     side = {"poly": [0.55, 1.0, 0.0, 0.0], "slope": [0.0, 0.0], "residue_rms_v": 0.0}
-    array = {"step_v": [UNIT_V * 2**group * attenuation for group in range(9)], "top_cap_f": 1.1e-12}
+    array = {"step_v": [UNIT_V * 2**group * attenuation for group in range(9)], "top_cap_f": 1.1e-12,
+             "other_side_v": [0.0] * 9}
     leakage = {"above_per_s": 0.0, "below_per_s": 0.0}
     return {"corner": "tt_1p20V_27C", "temp_c": 27.0, "vdd": 1.2, "vref": 0.9, "seed": None, "cm_v": 0.55,
-            "sampler": {"p": dict(side), "n": dict(side)},
-            "array": {"p": dict(array), "n": dict(array)},
+            "sampler": {"p": copy.deepcopy(side), "n": copy.deepcopy(side)},
+            "array": {"p": copy.deepcopy(array), "n": copy.deepcopy(array)},
             "comparator": {"cm_v": [0.55 + 0.02 * k for k in range(10)], "offset_v": [offset_v] * 10,
                            "noise_v": 0.0},
             "leakage": {"p": dict(leakage), "n": dict(leakage)}}
@@ -48,6 +49,17 @@ def test_model_offset_and_attenuation_move_codes_the_right_way(tmp_path):
     spread = run_dc(tmp_path, ideal_params(attenuation=0.98), inputs)
     print("attenuation 0.98:", spread)
     assert list(spread) == [296, 512, 908]
+
+
+def test_coupling_to_the_other_plate_takes_the_step_sign(tmp_path):
+    # When side p's 256 group rises (inputs below the middle), the n plate rises 2 LSB with it,
+    # so those codes read 2 low and codes above the middle do not move.
+    params = ideal_params()
+    params["array"]["p"]["other_side_v"][8] = 2 * measure.LSB_V
+    inputs = measure.code_centre_lsb(np.array([300, 700]))
+    result = run_dc(tmp_path, params, inputs)
+    print("p's MSB step couples +2 LSB onto n:", result)
+    assert list(result) == [298, 700]
 
 
 def test_model_clips_over_range_inputs_without_wrap(tmp_path):

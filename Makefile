@@ -9,8 +9,9 @@ LEAVES := bootstrap cdac plate_driver comparator vref_decap
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
+comma := ,
 
-.PHONY: all build netlists cosim synth layout convert crossings test clean
+.PHONY: all build netlists cosim synth layout convert crossings overrange datasheet test clean
 
 all: convert
 
@@ -81,6 +82,27 @@ crossings: build
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/passives
 	$(PYTHON) scripts/crossings_table.py build/crossings > build/crossings/table.rst
 	@echo "crossings: tables in build/crossings/table.rst"
+
+# datasheet plots: the model at the typical corner and the extracted comparator's delay against its input
+DELAY_INPUTS := 0.03m,0.1m,0.3m,1m,3m,10m
+
+datasheet: build
+	signoff sim signoff/guibisar.toml model --corner $(TYPICAL) --out build/datasheet/model
+	$(PYTHON) scripts/plot_model.py build/datasheet/model/spec/model/$(TYPICAL) "$(TYPICAL), schematic with the extracted comparator" \
+	  doc/model_spectrum.png doc/model_linearity.png
+	signoff sim signoff/guibisar.toml cmp_delay --corner $(TYPICAL),ss_1p08V_m20C,ff_1p32V_85C --at vdiff=$(DELAY_INPUTS) \
+	  -j 3 --out build/datasheet/delay
+	$(PYTHON) scripts/plot_delay.py build/datasheet/delay/spec/values.csv doc/comparator_delay.png
+
+# over-range inputs on transistors, outside CI: frames 0 to 5 lie at and beyond the full scale
+# The frames miss the linearity rows by design, so signoff's status is set aside and the codes are printed.
+OVERRANGE := vd0=0.95,vd1=-0.95,vd2=1.0,vd3=-1.0,vd4=0.9,vd5=-0.9
+OVERRANGE_RUN := build/overrange/spec/convert/$(TYPICAL)_$(subst =,_,$(subst $(comma),_,$(OVERRANGE)))
+
+overrange: build
+	signoff sim signoff/guibisar.toml convert --corner $(TYPICAL) --samples 0 \
+	  $(foreach pair,$(subst $(comma), ,$(OVERRANGE)),--at $(pair)) --out build/overrange || true
+	cut -d, -f1-5 $(OVERRANGE_RUN)/frames.csv
 
 # tests: measurement code, the layout rules of the drawn comparator, every configuration, then the open items
 test: build

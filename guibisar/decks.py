@@ -69,12 +69,29 @@ def simulation_errors(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
+def link_cosim(text, work):
+    """Link each co-simulated program into the run folder and name it there.
+
+    ngspice lowers the case of sim_args, so a path with capitals would not be found.
+    """
+    def local(match):
+        program = pathlib.Path(match.group(1))
+        if not program.is_file():
+            raise MeasurementError(f"{program} is missing, build it with make cosim")
+        link = pathlib.Path(work) / program.name.lower()
+        link.unlink(missing_ok=True)
+        link.symlink_to(program)
+        return f'sim_args=["{link.name}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', local, text)
+
+
 def run(deck_text, work, name, params=None):
     """Run a composed deck in its own folder and return its log, refusing any error."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
     deck = work / f"{name}.sp"
-    deck.write_text(compose(deck_text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params))
+    text = compose(deck_text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
+    deck.write_text(link_cosim(text, work))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)

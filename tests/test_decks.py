@@ -31,3 +31,17 @@ def test_compose_refuses_a_missing_include_or_an_empty_deck(tmp_path):
         decks.compose("title\n.include spice/none.spice\n.end\n", header, tmp_path / "cells.spice")
     with pytest.raises(MeasurementError):
         decks.compose("", header, tmp_path / "cells.spice")
+
+
+def test_cosim_programs_are_linked_into_the_run_folder(tmp_path):
+    program = tmp_path / "Build" / "sar_ctrl"
+    program.parent.mkdir()
+    program.write_text("")
+    work = tmp_path / "run"
+    work.mkdir()
+    text = decks.link_cosim(f'.model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay=1n', work)
+    print(text)
+    assert 'sim_args=["sar_ctrl"]' in text
+    assert (work / "sar_ctrl").resolve() == program
+    with pytest.raises(MeasurementError):
+        decks.link_cosim('sim_args=["/nowhere/sar_ctrl"]', work)

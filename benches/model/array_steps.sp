@@ -14,8 +14,7 @@ Xcore inp inn vref clk sample cmp_en dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 q vdd 0 adc_core
 
 * supplies, raised from zero before the first frame
-* With the supplies up, the operating point failed for one mismatch sample, so it is taken with
-* every supply at zero, where no latch holds a state.
+* The run starts from rest, with every supply at zero.
 Vdd vdd 0 PWL(0 0 0.2n 0 1.2n {vdd})
 Vref vref_source 0 PWL(0 0 0.2n 0 1.2n {vref})
 Rvref vref_source vref 5
@@ -84,14 +83,15 @@ Xbdn2 dn2 dn2_source vdd 0 sg13g2_buf_2
 Xbdn1 dn1 dn1_source vdd 0 sg13g2_buf_2
 Xbdn0 dn0 dn0_source vdd 0 sg13g2_buf_2
 
-* The top plates float while SAMPLE is low, so 1 Tohm is put on every node for the operating point.
+* The top plates float while SAMPLE is low, so 1 Tohm is put on every node.
 .options method=gear reltol=1e-4 rshunt=1e12
 .csparam tclk={tclk} fall1={fall1} fall2={fall2} tstop={tstop}
 
 .control
 set num_threads=1
 save v(xcore.topp) v(xcore.topn)
-tran 20p $&tstop 0 100p
+* Skip the operating point, which failed for some mismatch samples even with the supplies at zero.
+tran 20p $&tstop 0 100p uic
 
 * read both plates just before each step of a frame, and once more at the decision instant
 * The comparator decides 2.7 ns after a step when the controller launches 1 ns after its clock edge.

@@ -18,8 +18,7 @@ Xcore inp inn vref clk sample cmp_en low high high high high high high high high
 + low high high high high high high high high q vdd 0 adc_core
 
 * supplies, raised from zero before the first frame
-* With the supplies up, the operating point failed for one mismatch sample, so it is taken with
-* every supply at zero, where no latch holds a state.
+* The run starts from rest, with every supply at zero.
 Vdd vdd 0 PWL(0 0 0.2n 0 1.2n {vdd})
 Vref vref_source 0 PWL(0 0 0.2n 0 1.2n {vref})
 Rvref vref_source vref 5
@@ -48,7 +47,7 @@ Xlow low low_source vdd 0 sg13g2_buf_2
 Vsample sample_source 0 PULSE(0 {vdd} {first} {edge} {edge} {track-edge} {period})
 Xsample sample sample_source vdd 0 sg13g2_buf_4
 
-* The top plates float while SAMPLE is low, so 1 Tohm is put on every node for the operating point.
+* The top plates float while SAMPLE is low, so 1 Tohm is put on every node.
 .options method=gear reltol=1e-4 rshunt=1e12
 .csparam vhalf={vdd/2} frames={frames} period={period} first={first} settle={settle}
 .csparam fin={fin} amplitude={amplitude} cm={cm}
@@ -59,7 +58,8 @@ Xsample sample sample_source vdd 0 sg13g2_buf_4
 set num_threads=1
 save v(sample) v(xcore.topp) v(xcore.topn) v(xcore.xswitch_p.boost_hi) v(xcore.xswitch_p.boost_lo)
 + v(xcore.xswitch_n.boost_hi) v(xcore.xswitch_n.boost_lo)
-tran 20p $&tstop 0 100p
+* Skip the operating point, which failed for some mismatch samples even with the supplies at zero.
+tran 20p $&tstop 0 100p uic
 print fin amplitude cm
 
 * find SAMPLE's fall at the switches, then read the held plates, and the boost voltage before SAMPLE rises

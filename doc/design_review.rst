@@ -21,7 +21,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The slow Liberty's 0.9 to 1.1 ns launch path left the 256-unit step about 2.6 LSB from its final value at 200 MHz, which a loose good-frame rule would still pass.
      - loses margin at 150 MHz, breaks fast_clock unseen
      - The comparator is clocked by the falling edge delayed about 0.4 ns by a kit delay cell (sg13g2_dlygate4sd3_1), so the DAC gets half a period plus 0.4 ns. A good frame is within 2 LSB of the best-fit line.
-     - The delay cell in adc_core, the convert bench at fclk = 200 MHz (fast_clock) on the codes of R13, whose probes 3 LSB from the transitions after the MSB show an unsettled 256-unit step, and flow_setup once the flow exists.
+     - The delay cell in adc_core, the convert bench at fclk = 200 MHz (fast_clock) on the codes of R13, whose probes 3 LSB from the transitions after the MSB show an unsettled 256-unit step, and flow_setup, whose output delays hold the slow corner's launch of the plates, SAMPLE and CMP_EN within 1.0 ns.
    * - R3
      - 1.05 pF over 512 units needs a 1.117 um square, below MIM.a and MIM.f.
      - loses margin
@@ -36,12 +36,12 @@ The plan was reviewed before design work by working concrete cases through it by
      - With reset holding SAMPLE high the boost capacitors never charge, so the first frame after reset converts stale charge with VALID asserted.
      - wrong code marked valid after every reset
      - Reset holds SAMPLE, CMP_EN and VALID low with the plates in the sampling state. Cycle 0 starts at the first rising edge after reset is released.
-     - Every whole-circuit bench starts from rest (supplies ramped from 0 V) with a 20 ns reset, and the convert bench judges its first frame, which is placed at +0.85 V. logic_reset once the logic bench exists.
+     - Every whole-circuit bench starts from rest (supplies ramped from 0 V) with a 20 ns reset, and the convert bench judges its first frame, which is placed at +0.85 V. logic_reset counts the controller's unknown outputs after reset in Icarus, and logic_bench checks the reset state and the first frame after a reset in the middle of a frame.
    * - R6
      - An off switch at ff, 1.32 V and 85 C leaks about 8 nA from a top plate held 0.45 V from its input, which moves the end codes by about 0.3 LSB and which the sampler fit cannot see.
      - loses 0.3 LSB of agreement margin
-     - The model takes an off-switch leakage term from a short hold run.
-     - model_agreement at ff_1p32V_85C, with the model, which is not built yet. dc_linearity at ff_1p32V_85C measures the leakage on transistors now.
+     - The model takes an off-switch leakage term from a short hold run with each plate 0.45 V above and below its input.
+     - model_agreement at ff_1p32V_85C, where the hold run gives the largest rate, and dc_linearity at the same corner on transistors.
    * - R7
      - Returning the plates on the edge that closes the switches kicks the tracking top plates toward 1.40 V and -0.30 V at a full-scale input.
      - breaks the stress rule at every extreme DC frame
@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - A decision appears on BIT one cycle after it is made, so a tester strobing cycles 3 to 11 reads the sampling-state comparison once. A bench using only TM_CODE = 512 is blind to swapped plate lines or an ignored test mode.
      - breaks a bench
      - The held-code decisions are read in cycles 4 to 11 and in cycle 0 of the next frame. The testmode bench also holds TM_CODE = 768 and prints its shift.
-     - The testmode bench (testmode_msb at 512, shift at 768 printed), and logic_bench once it exists.
+     - The testmode bench (testmode_msb at 512, shift at 768 printed), and logic_bench, which holds every TM_CODE with inputs either side of its edge, so that held decisions go both ways, and checks BIT in cycles 4 to 11 and cycle 0. The planted fault test_plates_swapped loads the held plates crosswise and fails logic_bench.
    * - R9
      - Stating code 512 at zero input puts the 511/512 edge at 0 V, where a symmetric schematic comparator can stay balanced, and stimuli at whole LSBs land on edges.
      - loses margin, results depend on the sign of a tiny offset
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - One falling-edge register cannot close the switches at the falling edge of cycle 0 and open them at the rising edge of cycle 2. Held to the end of cycle 1 it falls in the middle of cycle 2, and with the 1.0 ns launch delay the switches open 0.6 ns after the MSB comparison fires. A near-Nyquist input then moves up to 12 LSB between the sample and the MSB decision. DC frames, the sampler bench and a zero-delay model all hide it.
      - wrong MSB decision at high input frequency
      - SAMPLE is the AND of a rising-edge register (high in cycles 0 and 1) and a falling-edge register (high from mid-cycle 0 to mid-cycle 2). The two never change together, so the AND cannot glitch.
-     - A good frame now also needs SAMPLE to have fallen before its first comparator pulse and to stay low through all ten, so the function rows would fail on a controller whose SAMPLE falls mid-cycle 2, and the convert bench prints the smallest margin (sample_margin_ns). The measurement tests plant SAMPLE falling half a cycle late and see every frame fail. A co-simulation frame check of the controller, run once outside CI at all three corners, showed SAMPLE rising 1.1 ns after the falling edge of cycle 0 and falling 1.1 ns after the rising edge of cycle 2. Both edges go into logic_bench once it exists.
+     - A good frame now also needs SAMPLE to have fallen before its first comparator pulse and to stay low through all ten, so the function rows would fail on a controller whose SAMPLE falls mid-cycle 2, and the convert bench prints the smallest margin (sample_margin_ns). The measurement tests plant SAMPLE falling half a cycle late and see every frame fail. A co-simulation frame check of the controller, run once outside CI at all three corners, showed SAMPLE rising 1.1 ns after the falling edge of cycle 0 and falling 1.1 ns after the rising edge of cycle 2. logic_bench checks both edges of SAMPLE in every frame and that its two registers never change in the same time step.
    * - R11
      - A good frame was judged against a best-fit line with a free slope, so a converter stuck at one code, one with swapped inputs or one with half the gain scores sixteen good frames.
      - hides a dead converter
@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - Bidirectional single-side switching decides the MSB near 0.53 V of common mode and the second decision near 0.76 V. The comparator's offset moved by several millivolts rms between the two under mismatch, which puts missing codes at quarter and three-quarter scale on a binary SAR and which the best-fit line does not remove.
      - missing codes on about half of all lanes
      - The latch NMOS devices are 4/0.4 um, the latch PMOS 2/0.3 um and the pair 10/0.35 um, and the tail is narrowed to 2 um so that TAIL follows the common mode and the pair keeps its gm/Id at 0.78 V. The trade against delay and noise is recorded in the comparator notes.
-     - The offset bench (cmp_offset) under sixteen fixed-seed samples at tt_1p20V_27C, judged by the row comparator_offset_shift at one LSB rms, the convert codes of R13 under dc_linearity_mismatch, and the model's DNL once the model exists.
+     - The offset bench (cmp_offset) under sixteen fixed-seed samples at tt_1p20V_27C, judged by the row comparator_offset_shift at one LSB rms, the convert codes of R13 under dc_linearity_mismatch, and the model's DNL in each sample of model_sndr_mismatch.
    * - R13
      - The sixteen DC codes lay 21 to 43 codes from every transition of the decisions after the MSB, so an error confined to one of them left every code unchanged up to about 21 LSB.
      - the binding DC rows were blind where a binary SAR fails
@@ -95,13 +95,13 @@ The plan was reviewed before design work by working concrete cases through it by
    * - R17
      - The top-plate parasitics make the gain about 1.016 codes per LSB, so inputs beyond about 0.885 V clip to 0 or 1023.
      - a documented figure is missing
-     - The datasheet will state the unclipped range at each corner and show over-range inputs reading 0 and 1023 with no wrap.
-     - Not covered yet. The datasheet's input-range line and the over-range runs come with the model.
+     - The datasheet states the unclipped range at each corner and shows over-range inputs reading 0 and 1023 with no wrap.
+     - The datasheet's input-range line from the convert bench's gain, logic_bench's frames at plus and minus 0.90, 0.95 and 1.2 V on the model, and one transistor run outside CI (``make overrange``) at plus and minus 0.90, 0.95 and 1.0 V.
    * - R18
      - The kit's mismatch models load only in sampled runs at the typical corner, so a model bench at the three corners would find no mismatch and hide the comparator's offset shift.
      - the model would hide the lane's main weakness
-     - The model will take nominal parameters at the corners and a sampled row of its own at tt_1p20V_27C with each sample's group capacitances and offsets.
-     - Not covered yet. It comes with the model.
+     - The model takes nominal parameters at the three corners, and the datasheet says so. The row model_sndr_mismatch runs the model bench in five fixed-seed samples at tt_1p20V_27C, where each sample measures its own group steps and its offsets at each decision's common mode.
+     - model_sndr_mismatch, with the largest DNL and the missing codes printed for each sample.
    * - R19
      - The landed CI run used 127 CPU minutes in 22.5 minutes, and the planned benches and faults would take it to about 36 to 47 minutes.
      - misses the aim of 30 minutes

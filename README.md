@@ -62,13 +62,15 @@ The figure shows the sixteen codes of the convert bench at tt_1p20V_27C, with ea
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with numpy, pytest, matplotlib and the klayout module, and the sign-off tool `signoff`, which the project needs and which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Magic, Netgen, KLayout, Python 3 with numpy, pytest, matplotlib and the klayout module, and the sign-off tool `signoff`, which the project needs and which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the co-simulation controller and the synthesized controller, runs the convert bench at tt_1p20V_27C, prints the sixteen codes and draws `build/transfer.png` |
 | `make test` | runs the measurement tests, the layout rule script on the drawn comparator, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make crossings` | runs every block's shortest bench at the crossings, outside CI, and writes `build/crossings/table.rst` |
+| `make datasheet` | runs the model bench at tt_1p20V_27C and a sweep of the extracted comparator's delay, and redraws the datasheet's plots in `doc/` |
+| `make overrange` | converts inputs at and beyond the full scale on transistors, outside CI, and prints their codes |
 
 While designing, run one bench at one corner:
 
@@ -85,9 +87,11 @@ signoff sim signoff/guibisar.toml convert --corner tt_1p20V_27C
 | crossings/ | the configuration of the passives-against-transistors crossings, run outside CI |
 | spice/ | adc_core, the hand-written level above the leaves |
 | rtl/ | sar_ctrl, the controller |
-| benches/ | ngspice decks, their post-processing scripts and the controller's co-simulation wrapper |
-| guibisar/ | measurement code (frames, best-fit line, transitions, SFDR) |
+| model/ | the real-number SystemVerilog model of the sampler, array and comparator around the controller |
+| flow/ | the controller's run through the kit's stock OpenROAD flow, its constraints and timing script |
+| benches/ | ngspice decks, the model's parameter runs (benches/model/), the model, agreement and logic benches, their post-processing scripts and the controller's co-simulation wrapper |
+| guibisar/ | measurement code (frames, best-fit line, transitions, SNDR, SFDR, code density), the model's parameter fits and runner |
 | scripts/ | synthesis, netlist conversion, the layout rule check, the crossing table and plotting |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design review, datasheet, and design notes that record each failure met with its cause and fix |
-| tests/ | pytest tests of the measurement, conversion and rule-check code, and the planted faults (tests/faults/) |
+| tests/ | pytest tests of the measurement, conversion, model and rule-check code, the logic bench's parameters (tests/cases/) and the planted faults (tests/faults/) |

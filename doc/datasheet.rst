@@ -3,7 +3,7 @@ guibisar datasheet
 
 guibisar converts a differential input of 1.8 V peak to peak around 0.55 V into a 10-bit offset-binary code at 12.5 MS/s from a 150 MHz bit clock. The input is sampled on the top plates of two 512-unit cap_cmim arrays by bootstrapped NMOS switches. The MSB is decided on the sampled charge, the next step raises the lower side's 256-unit group, and every later step lowers the higher side's next group, so the comparator's common mode returns to the sampled value for the final bits.
 
-Every figure on this page is from one CI run of ``signoff run signoff/guibisar.toml`` and ``signoff run signoff/comparator.toml``, unless its row names another run. The comparator and its clock buffer are drawn and simulated extracted (Magic, capacitance only). The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models and junction areas). The behavioural model does not exist yet.
+Every figure on this page is from one CI run of ``signoff run signoff/guibisar.toml`` and ``signoff run signoff/comparator.toml``, unless its row names another run. The comparator and its clock buffer are drawn and simulated extracted (Magic, capacitance only). The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models and junction areas). The spectrum, the code density and the controller's bench use the real-number model, whose parameters come from block runs on the same netlists at the same corner (doc/notes/model.rst).
 
 Ports of adc_core
 -----------------
@@ -55,11 +55,21 @@ test-mode MSB shift            1 LSB           0              0              0
 shift at TM_CODE = 768         printed         0              0.47           0
 highest top plate (convert)    1.0 V           0.974          0.974          0.975
 lowest top plate (convert)     0.1 V           0.087          0.088          0.087
+SNDR, model                    54 dB           59.1           59.9           58.6
+SFDR, model                    printed         73.3           72.9           73.5
+ENOB, model                    printed         9.53           9.65           9.44
+largest DNL, model             printed         0.22           0.21           0.22
+largest INL, model             printed         0.20           0.19           0.16
+model against transistors      1 LSB           1              0              0
 ============================== =============== ============== ============== ==============
 
 The comparator figures are from the extracted comparator. The same cell drawn alone in signoff/comparator.toml resolves in 0.93, 1.62 and 0.82 ns, and on the schematic it resolves in 0.75, 1.28 and 0.69 ns, so the drawn wiring costs about 0.34 ns at ss_1p08V_m20C. The noise estimate counts the integration phase and the reset kT/C of the integration nodes. It leaves out the regeneration phase, the latch's own gain before it takes over, the reset noise of the latch outputs and clock jitter. The largest switch device voltage is the largest drain-source, gate-source or gate-drain voltage of any device of one switch over the sampler run, with the input at -0.5 dBFS (0.10 to 1.00 V a side), against the kit's 1.5 V for sg13_lv devices.
 
+The model's figures have no mismatch at the three corners, because the kit loads its mismatch models only in sampled runs, which run at tt_1p20V_27C. The mismatch section gives the model's figures under mismatch.
+
 The gain sets the unclipped input range. With the gains above, codes clip beyond plus and minus 0.878 V at tt_1p20V_27C, 0.880 V at ss_1p08V_m20C and 0.877 V at ff_1p32V_85C, within the specified 0.9 V. The sixteen DC inputs lie within 0.85 V, and twelve of them are probes 2.5 codes either side of the transitions at 128, 256, 384, 640, 768 and 896, where a wrong decision after the MSB shows.
+
+Over-range inputs read 0 or 1023 with no wrap. On transistors, ``make overrange`` ran the convert deck at tt_1p20V_27C outside CI with its first six frames at +0.95, -0.95, +1.0, -1.0, +0.9 and -0.9 V. They read 1023, 0, 1023, 0, 1023 and 0, each frame with one VALID pulse and ten comparator pulses, and the top plates stayed between 0.009 and 1.05 V. On the model, logic_bench converts plus and minus 0.90, 0.95 and 1.2 V and checks for 1023 and 0.
 
 The switches open at least 2.62 ns before the MSB comparison at 150 MHz and 1.78 ns before it at 200 MHz, both at ff_1p32V_85C (sample_margin_ns of the convert bench).
 
@@ -68,7 +78,44 @@ Mismatch
 
 Mismatch is simulated at tt_1p20V_27C with fixed seeds. In five samples of the convert bench the largest code error is 0.87 LSB, and the offset of the best-fit line lies between -3.0 and 2.9 LSB. In sixteen samples of the offset bench (cmp_offset) the comparator's offset lies between -4.7 and 7.7 mV, and its change from 0.53 V to 0.78 V of common mode, the MSB and second-decision levels of bidirectional single-side switching, has a spread of 1.10 mV rms against the one LSB (1.76 mV) of the row comparator_offset_shift. The largest change in a sample is 2.31 mV. The comparator notes record how the sizes were traded for this figure against delay and noise.
 
+In the five samples of model_sndr_mismatch, each with its own measured group steps and its offsets at the common modes of decisions 0 to 4, the model's SNDR lies between 58.7 and 59.2 dB against the 54 dB of model_sndr. The code density gives the largest DNL and INL of each sample, with no missing code in any:
+
+====== ============= ============= ============== ======================= =======================
+Sample SNDR (dB)     largest DNL   largest INL    offset at decision 0    offset at decision 1
+====== ============= ============= ============== ======================= =======================
+1      59.11         0.22          0.25           0.80 mV                 0.61 mV
+2      59.24         0.73          0.63           -1.42 mV                -2.64 mV
+3      58.87         0.66          0.44           -2.92 mV                -2.30 mV
+4      58.73         0.30          0.33           -2.08 mV                -2.48 mV
+5      58.95         0.41          0.36           0.98 mV                 1.42 mV
+====== ============= ============= ============== ======================= =======================
+
+The DNL grows with the change of offset from one decision to the next, which the best-fit line of the DC codes does not remove. In sample 2 the offset moves 1.22 mV (0.7 LSB) from the MSB to the second decision.
+
 The lowest top plate falls below the 0.1 V of the architecture's stress rule for a few hundred picoseconds while the 256 group rises at a full-scale input. The dip forward-biases no junction. It is listed as open in the design notes.
+
+Dynamic performance
+-------------------
+
+The model converts a coherent sine of 2039 cycles in 4096 frames (6.22 MHz at 12.5 MS/s) at -0.5 dBFS, with the comparator's noise and kT/C drawn from fixed seeds. The spectrum below is from the model run of the CI run at tt_1p20V_27C. The noise floor is flat, and the largest spur is 73.3 dB below the signal.
+
+.. image:: model_spectrum.png
+
+SNDR is 59.1 dB at tt_1p20V_27C and 58.6 dB at ff_1p32V_85C, where the comparator's noise is largest (0.45 mV). The stretch row of 57 dB holds at every corner.
+
+Static linearity
+----------------
+
+The model's DNL and INL come from a noiseless ramp from -0.92 to 0.92 V at 16 frames an LSB, so they resolve 1/16 LSB. The figure is from the CI run at tt_1p20V_27C with no mismatch. The largest steps, 0.22 LSB, sit at the transitions of the 256 group (codes 255 and 767).
+
+.. image:: model_linearity.png
+
+Comparator delay
+----------------
+
+The extracted comparator's delay from its CLK pin to Q, against the differential input at 0.53 V of common mode, is from a sweep of the cmp_delay bench outside CI (``make datasheet``). At 1 mV it is 0.93 ns at tt_1p20V_27C, 1.62 ns at ss_1p08V_m20C and 0.82 ns at ff_1p32V_85C. At ss_1p08V_m20C it exceeds 1.8 ns below about 0.3 mV. The bench presets the opposite decision with a 27 mV step, so it measures inputs up to about 20 mV.
+
+.. image:: comparator_delay.png
 
 Crossings
 ---------
@@ -97,29 +144,62 @@ The comparator fires about 0.4 ns after each falling edge through sg13g2_dlygate
 
 CMP_EN reaches the comparator's clock gate through a latch that is transparent only while the delayed clock is high, so the gate cannot fire a runt evaluation whatever the launch delay. Two convert runs outside CI at tt_1p20V_27C showed it, one with the shortest launch of the kit's fast Liberty (0.106 ns, sg13g2_dfrbpq_1 from clock to Q at its smallest load, followed by the transistor-level sg13g2_buf_2 of the co-simulation) and one with 1.0 ns. Each gave ten comparator pulses in every one of its sixteen frames and sixteen good frames, at 150 MHz and at 200 MHz, with the switches opening 3.57 ns and 2.68 ns before the MSB comparison at 150 MHz.
 
+The controller's flow run gives the outputs to the analog side a launch of 0.30 ns at the fast corner and 0.93 ns at the slow corner, clock tree included, so the 1.0 ns of the whole-circuit benches holds. The convert bench ran outside CI at tt_1p20V_27C with both launches at 150 and 200 MHz. All four runs gave sixteen good frames, each with ten comparator pulses, and the switches opened 3.38, 2.76, 2.56 and 1.92 ns before the MSB comparison (0.30 and 0.93 ns at 150 MHz, then at 200 MHz).
+
 In test mode the plates hold, from cycle 3 to cycle 11, the state in which a normal conversion tests the edge below TM_CODE, and the nine decisions on the held code appear on BIT in cycles 4 to 11 and in cycle 0 of the next frame.
+
+Controller
+----------
+
+The controller is checked by a self-checking testbench around the model (logic_bench) and by a reset test in Icarus (logic_reset), both run in CI by the logic bench:
+
+- every code from 0 to 1023 converted at its centre, with DATA and every plate state checked against a replay of the binary search on the array's steps
+- exactly one VALID a frame, both edges of SAMPLE, and the two registers behind SAMPLE never changing in the same time step
+- CMP_EN high for exactly ten falling edges a frame
+- every TM_CODE held in test mode with inputs either side of its edge, the held plates against those of a normal conversion, and the held decisions on BIT in cycles 4 to 11 and cycle 0
+- TM and TM_CODE changing in the middle of frames, taking effect at the next cycle 0
+- resets in the middle of frames, with the reset state held and the first frame after it converted
+- inputs at plus and minus 0.90, 0.95 and 1.2 V, reading 1023 and 0
+
+In the CI run the bench reported no failure and the reset test no unknown output. The planted fault test_plates_swapped, which loads the held plates crosswise, gave 59776 failures.
+
+The flow bench runs the kit's stock OpenROAD flow on sar_ctrl with the slow and fast Liberty corners, then times the routed design at each corner alone with a 5% derate. The outputs to the analog side have output delays that hold their launch within 1.0 ns of the clock edge at the slow corner, and the comparator's decision arrives 5.03 ns after the rising edge.
+
+================================ ===========================
+Figure (flow bench, CI run)      Value
+================================ ===========================
+routing, antenna and DRC         0 violations
+setup slack                      0.074 ns (slow corner)
+hold slack                       0.167 ns (fast corner)
+launch to the analog side        0.30 to 0.93 ns
+cells                            402, 56 of them registers
+================================ ===========================
+
+The flow's DRC also lists 15 density and coverage rules, which are met by fill at chip level and are not counted.
 
 CPU time of the benches
 -----------------------
 
-The table is built from the final CI run of this revision, from a clean clone with an empty HOME on eight cores. Each time is ngspice's analysis time of one run at tt_1p20V_27C from the run's log, taken while eight runs shared the eight cores, so it reads longer than on an idle machine. The offset bench's time is from a run of its sixteen samples outside CI (4 CPU minutes), because its log holds the time of its last trial only.
+The table is built from the final CI run of this revision, from a clean clone with an empty HOME on eight cores. The time of a deck is ngspice's analysis time of one run at tt_1p20V_27C from the run's log, and the time of a command bench (model, agreement, logic, flow) is the wall time of its run folder, both taken while eight runs shared the eight cores, so they read longer than on an idle machine. The offset bench's time is from a run of its sixteen samples outside CI (4 CPU minutes), because its log holds the time of its last trial only.
 
-============================ =============== ============= ========== ================================
+============================ =============== ============= ========== =========================================
 Bench                        Planned a run   Measured      Runs in CI Note
-============================ =============== ============= ========== ================================
-convert                      8 min           6.4 min       11         three corners, 200 MHz, 5 samples
-sampler                      4 min           8.2 min       3          with the comparator on the top plates
-cmp_delay                    1 min           3 s           3
+============================ =============== ============= ========== =========================================
+convert                      8 min           6.8 min       11         three corners, 200 MHz, 5 samples
+sampler                      4 min           7.9 min       3          with the comparator on the top plates
+cmp_delay                    1 min           2 s           3
 cmp_noise                    1 min           1 s           3          three analyses and a .noise
 cmp_offset                   1 min           15 s          16         samples, 22 trials each
-testmode                     8 min           12.7 min      3          30 frames, the longest single run
-power                        15 min          12.2 min      1          two frames
-fault pair_width_typo        (cmp_noise)     2 s           3          after the spec check
+testmode                     8 min           10.2 min      3          30 frames, the longest single run
+power                        15 min          10.1 min      1          two frames
+model                        3 min           1.9 min       8          three corners and 5 samples
+agreement                    12 min          7.6 min       3          block runs and the 16 frames on transistors
+logic                        1 min           5 s           1
+flow                         10 min          1.6 min       1          one thread
+fault array_group_short      (model)         1.5 min       3          after the spec check
+fault test_plates_swapped    (logic)         5 s           1
+fault pair_width_typo        (cmp_noise)     1 s           3
 comparator.toml              none            under 1 min   1          DRC, LVS, cmp_delay at 3 corners, 2 faults
-model                        3 min           not built     3
-agreement                    12 min          not built     3
-logic                        1 min           not built     1
-flow                         10 min          not built     1
-============================ =============== ============= ========== ================================
+============================ =============== ============= ========== =========================================
 
-The spec check of signoff/guibisar.toml took 1191 s of wall time and 146 CPU minutes of analysis. The fault phase and the comparator's own configuration, which run after it, add under a minute, because their benches are the short comparator benches. The whole run took 1216 s (20.3 minutes). The testmode and sampler runs are over their planned budgets, and they are the first candidates to shorten when the model, agreement, logic and flow benches are added.
+The spec check of signoff/guibisar.toml took 1447 s of wall time, and its fault phase 182 s. The whole run took 1654 s (27.6 minutes), within the 30 minutes aimed at. The testmode and sampler runs are still over their planned budgets, and they are the first candidates to shorten if CI grows.

@@ -64,7 +64,7 @@ def main():
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
     lower.grid(alpha=0.3)
-    upper.set_title(f"model code density, noiseless ramp, {label}", fontsize=8)
+    upper.set_title(f"model code density, noiseless ramp\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[4])
     print(f"plot_model: wrote {sys.argv[4]}")

@@ -72,6 +72,18 @@ gates_frame, synthesized, transistors  tt_1p20V_27C  61 cycles match, launch 0.3
 
 The controller draws 209 uA at 1.2 V over four frames (250 uW), and the sg13g2_buf_2 that drives its clock pins draws 40 uA more (48 uW). The netlist has no clock tree and no wire load yet. The transistor run takes about 3 CPU seconds per simulated nanosecond at default tolerances and 3.8 s with ``method=gear reltol=1e-4``, so reset and three frames cost about 13 minutes for the controller alone.
 
+Logic bench
+-----------
+
+``benches/logic_tb.sv`` runs the controller inside the real-number model with the parameters in ``tests/cases/logic.params``, which hold ideal steps with the top-plate attenuation and no noise, offset or leakage, so that every code is exact. It replays the binary search on the same steps for each frame and compares DATA, VALID, BIT, SAMPLE, CMP_EN and both plate buses cycle by cycle. It counts failures and prints the first 200. ``benches/logic_reset_tb.sv`` holds reset from power-up with unknown and then random inputs and counts every output bit that is X or Z after reset and for 24 cycles after release. ``benches/logic_bench.py`` runs both in Icarus and prints ``failures`` and ``unknown_outputs``.
+
+The R10 check reads the two registers behind SAMPLE by their names in the RTL, because Icarus merges a pulse of zero width on SAMPLE itself. A renamed register stops the bench from compiling.
+
+Flow
+----
+
+``flow/run_flow.sh`` runs the stock OpenROAD flow on one thread with ``flow/config.mk`` and ``flow/constraint.sdc``, then the flow's KLayout DRC, then ``flow/sta.tcl`` once at each corner on the routed design with that corner's Liberty alone, its parasitics and a 5% derate. ``flow/flow_report.py`` prints the figures. The output delays on the plates, SAMPLE and CMP_EN equal the period less 1.0 ns, so setup slack at or above zero means that the slow corner's launch fits the 1.0 ns that the whole-circuit benches give the co-simulated controller. The run writes its own track file, because the platform's tracks miss the cells' grid.
+
 Failures met
 ------------
 
@@ -81,3 +93,5 @@ Failures met
 - ``insbuf`` placed buffers between internal nets that Yosys kept as aliases (a bit of test_code and the history bit behind BIT). Internal vectors are now split with ``splitnets`` and purged before ``insbuf``, which leaves no buffer in this design.
 - A ``meas`` in the ``.control`` block with ``{vdd/2}`` failed, because vdd is a parameter and not a vector there. Measures that need parameters are ``.meas`` lines.
 - The first version of the frame checker classified every output edge as following a rising clock edge, because ``numpy.isclose`` has an absolute tolerance of 10 ns on values in seconds. It now compares times to within 0.1 ps.
+- The flow's stock clock tree of sg13g2_buf_4 gave the plates a launch of 1.011 ns at the slow corner, a setup slack of -0.011 ns, and timing repair found no move. The tree is now built of sg13g2_buf_16, and the launch is 0.926 ns.
+- ``sta::max_fanout_violation_count`` crashed OpenROAD in a session with one corner loaded. The flow bench counts slew and capacitance violations only.

@@ -24,7 +24,7 @@ It runs on sg13_lv devices from 1.08 to 1.32 V over -20 to 85 C, from a 0.9 V re
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run` on signoff/guibisar.toml and signoff/comparator.toml, at the worst of the three corners unless the row names one corner. The comparator and its clock buffer are drawn in Magic and simulated extracted in every bench. The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models). The behavioural model is not built yet.
+Every figure below comes from one CI run of `signoff run` on signoff/guibisar.toml and signoff/comparator.toml, at the worst of the three corners unless the row names one corner. The comparator and its clock buffer are drawn in Magic and simulated extracted in every bench. The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models). The model rows come from the real-number SystemVerilog model, whose parameters are measured by block runs on the same netlists at the same corner, with no mismatch at the three corners.
 
 | Row | Limit | Value | Worst corner | From | Run |
 |---|---|---|---|---|---|
@@ -37,11 +37,11 @@ Every figure below comes from one CI run of `signoff run` on signoff/guibisar.to
 | comparator_noise | at most 0.35 LSB | 0.25 LSB (0.45 mV) | ff_1p32V_85C | extracted, .noise estimate with reset kT/C | cmp_noise |
 | power | at most 1.0 mW | 0.362 mW | tt_1p20V_27C | schematic, extracted comparator, synthesized controller | power |
 | testmode_msb | at most 1 LSB | 0 LSB, resolved to 0.125 LSB | all three | schematic, extracted comparator | testmode |
-| model_sndr | at least 54 dB | not measured | | model not built | |
-| model_agreement | at most 1 LSB | not measured | | model not built | |
-| logic_bench, logic_reset | 0 | not measured | | bench not built | |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured | | flow not built | |
-| model_sndr_stretch (stretch) | at least 57 dB | not measured | | model not built | |
+| model_sndr | at least 54 dB | 58.6 dB (SFDR 73.5 dB, ENOB 9.44) | ff_1p32V_85C | model, parameters from the schematic with the extracted comparator | model |
+| model_agreement | at most 1 LSB | 1 LSB (0 at ss and ff) | tt_1p20V_27C | model against schematic with extracted comparator | agreement |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL with the model, Icarus | logic |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.074 ns, 0.167 ns | slow (setup), fast (hold) | stock OpenROAD flow, 5% derate | flow |
+| model_sndr_stretch (stretch) | at least 57 dB | 58.6 dB | ff_1p32V_85C | model | model |
 | fast_clock (stretch) | 16 good frames at 200 MHz | 16 at every corner | all three | schematic, extracted comparator | convert |
 
 The project adds rows of its own:
@@ -51,14 +51,15 @@ The project adds rows of its own:
 | comparator_offset_shift | at most 1.76 mV rms, 16 samples | 1.10 mV rms | tt_1p20V_27C | extracted | cmp_offset, fixed seeds |
 | switch_stress | at most 1.5 V | 1.44 V | ff_1p32V_85C | schematic | sampler |
 | power_frames | 0 frames | 0 | tt_1p20V_27C | schematic, extracted comparator, synthesized controller | power |
+| model_sndr_mismatch | at least 54 dB, 5 samples | 58.7 dB, largest DNL 0.73 LSB, no missing code | tt_1p20V_27C, sample 4 (DNL sample 2) | model with each sample's measured steps and offsets | model, fixed seeds |
 
 The drawn comparator alone (signoff/comparator.toml) passes DRC and LVS, resolves 1 mV in 1.62 ns at ss_1p08V_m20C, and ends in SIGNOFF PASS. The project's own rule script finds every N+ area within 5.75 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. Every block's shortest bench also ran outside CI at the crossings of the specification's ranges, and every row held there (doc/crossings.rst).
 
-The open rows stand in `signoff/pending` with their reasons, so the verdict of signoff/guibisar.toml is SIGNOFF OPEN, not a sign-off.
+Every row of the specification is measured and met, `signoff/pending` is empty, and both configurations end in SIGNOFF PASS. The three planted faults of signoff/guibisar.toml (a pair width typed a tenth, a short array group, test-mode plates swapped) each fail their row, and the whole CI run took 27.6 minutes on eight cores.
 
 ![Transfer curve](doc/transfer.png)
 
-The figure shows the sixteen codes of the convert bench at tt_1p20V_27C, with each code's error from the best-fit line. The datasheet in `doc/datasheet.rst` gives the per-corner figures, the power split and the CPU time of each bench, and `doc/comparator_layout.png` shows the drawn comparator.
+The figure shows the sixteen codes of the convert bench at tt_1p20V_27C, with each code's error from the best-fit line. The datasheet in `doc/datasheet.rst` gives the per-corner figures, the model's spectrum and code density, the comparator's delay against its input, the power split, the controller's checks and flow figures, and the CPU time of each bench. `doc/comparator_layout.png` shows the drawn comparator.
 
 ## Using it
 

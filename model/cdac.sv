@@ -47,8 +47,8 @@ module cdac #(
   end
 
   // Let the off switch leak toward the input
-  // The droop is integrated on both clock edges, which are 3.3 ns apart, while the
-  // leakage moves a plate by well under 1 uV a step.
+  // The droop is integrated on both clock edges, which are 3.3 ns apart. The largest
+  // rate, at ff_1p32V_85C, moves a plate by about 2 uV a step, so Euler steps serve.
   always @(clk) begin
     real span;
     if (!sample) begin

@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from guibisar import decks, measure, model  # noqa: E402
-from model_bench import block_parameters  # noqa: E402
+from model_bench import prepare  # noqa: E402
 
 FRAMES = 16
 
@@ -42,9 +42,7 @@ def transistor_frames(work):
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    params = block_parameters(work)
-    params_file = model.write_params(params, work / "model.params")
-    image = model.compile_model(work)
+    params_file, image = prepare(work)
 
     print("agreement_bench: sixteen DC frames on transistors")
     inputs_lsb, transistor = transistor_frames(work)

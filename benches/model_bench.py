@@ -29,11 +29,17 @@ def block_parameters(work):
     return model.read_params(work / "params.json")
 
 
+def prepare(work):
+    """Measure the block parameters at this corner and build the model that takes them."""
+    params_file = model.write_params(block_parameters(work), work / "model.params")
+    return params_file, model.compile_model(work)
+
+
 def sine_record(image, params_file, work):
     codes = model.run(image, params_file, work, "sine", SINE_FRAMES,
                       {"mode": "sine", "cycles": SINE_CYCLES, "dbfs": SINE_DBFS})
     figures = measure.spectrum(codes, SINE_CYCLES)
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power = figures["power"]
     full_scale = (2**measure.BITS / 2) ** 2 * (SINE_FRAMES / 2) ** 2
     with open(work / "spectrum.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -60,9 +66,7 @@ def ramp_record(image, params_file, work):
 
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    params = block_parameters(work)
-    params_file = model.write_params(params, work / "model.params")
-    image = model.compile_model(work)
+    params_file, image = prepare(work)
 
     # near-Nyquist sine with the model's noise
     print(f"model_bench: sine of {SINE_CYCLES} cycles in {SINE_FRAMES} frames at {SINE_DBFS} dBFS")

@@ -250,6 +250,7 @@ def spectrum(samples, signal_bin):
 
     The signal is the power in signal_bin; noise and distortion are every
     other bin from 1 to N/2. SFDR is taken against the strongest of those.
+    The power of every bin from 0 to N/2 is returned with the figures.
     """
     samples = _as_array(samples, "samples")
     count = samples.size
@@ -267,7 +268,8 @@ def spectrum(samples, signal_bin):
     floor = signal * 1e-30
     sndr = 10 * np.log10(signal / max(rest.sum(), floor))
     sfdr = 10 * np.log10(signal / max(rest.max(), floor))
-    return {"sndr_db": float(sndr), "sfdr_db": float(sfdr), "enob": float((sndr - 1.76) / 6.02)}
+    return {"sndr_db": float(sndr), "sfdr_db": float(sfdr), "enob": float((sndr - 1.76) / 6.02),
+            "power": power}
 
 
 def code_density(codes, bits=BITS):

@@ -202,4 +202,4 @@ fault pair_width_typo        (cmp_noise)     1 s           3
 comparator.toml              none            under 1 min   1          DRC, LVS, cmp_delay at 3 corners, 2 faults
 ============================ =============== ============= ========== =========================================
 
-The spec check of signoff/guibisar.toml took 1447 s of wall time, and its fault phase 182 s. The whole run took 1654 s (27.6 minutes), within the 30 minutes aimed at. The testmode and sampler runs are still over their planned budgets, and they are the first candidates to shorten if CI grows.
+The spec check of signoff/guibisar.toml took 1447 s of wall time, and its fault phase 182 s. The whole run took 1654 s (27.6 minutes), within the 30 minutes aimed at. A second run on the final commit, after a tidy-up of the model bench's code, printed the same value for every row and took 1511 s (25.2 minutes). The testmode and sampler runs are still over their planned budgets, and they are the first candidates to shorten if CI grows.

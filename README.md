@@ -55,7 +55,7 @@ The project adds rows of its own:
 
 The drawn comparator alone (signoff/comparator.toml) passes DRC and LVS, resolves 1 mV in 1.62 ns at ss_1p08V_m20C, and ends in SIGNOFF PASS. The project's own rule script finds every N+ area within 5.75 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. Every block's shortest bench also ran outside CI at the crossings of the specification's ranges, and every row held there (doc/crossings.rst).
 
-Every row of the specification is measured and met, `signoff/pending` is empty, and both configurations end in SIGNOFF PASS. The three planted faults of signoff/guibisar.toml (a pair width typed a tenth, a short array group, test-mode plates swapped) each fail their row, and the whole CI run took 27.6 minutes on eight cores.
+Every row of the specification is measured and met, `signoff/pending` is empty, and both configurations end in SIGNOFF PASS. The three planted faults of signoff/guibisar.toml (a pair width typed a tenth, a short array group, test-mode plates swapped) each fail their row, and the whole CI run took 27.6 minutes on eight cores (25.2 minutes on the final commit, with the same value for every row).
 
 ![Transfer curve](doc/transfer.png)
 

@@ -38,10 +38,10 @@ Rinnb innb_source innb 10meg
 Vstep step_source 0 PWL(0 {vref} 1.5n {vref} 1.6n 0 {1.1*tclk} 0 {1.1*tclk+100p} {vref})
 Rstepa step_source stepa 100
 Rstepb step_source stepb 100
-Xarraypa inpa 0 vref vref vref vref stepa stepa stepa stepa stepa cdac
-Xarrayna inna 0 vref vref vref vref vref vref vref vref vref cdac
-Xarraypb inpb 0 vref vref vref vref vref vref vref vref vref cdac
-Xarraynb innb 0 vref vref vref vref stepb stepb stepb stepb stepb cdac
+Xarraypa inpa 0 vref vref vref vref stepa stepa stepa stepa stepa 0 cdac
+Xarrayna inna 0 vref vref vref vref vref vref vref vref vref 0 cdac
+Xarraypb inpb 0 vref vref vref vref vref vref vref vref vref 0 cdac
+Xarraynb innb 0 vref vref vref vref stepb stepb stepb stepb stepb 0 cdac
 
 * comparators
 Xcmpa inpa inna clka ena qa vdda 0 comparator

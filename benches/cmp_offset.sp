@@ -29,8 +29,8 @@ Vinp inp_source 0 {vcm+vdiff/2}
 Vinn inn_source 0 {vcm-vdiff/2}
 Rinp inp_source inp 10meg
 Rinn inn_source inn 10meg
-Xarrayp inp 0 vref vref vref vref vref vref vref vref vref cdac
-Xarrayn inn 0 vref vref vref vref vref vref vref vref vref cdac
+Xarrayp inp 0 vref vref vref vref vref vref vref vref vref 0 cdac
+Xarrayn inn 0 vref vref vref vref vref vref vref vref vref 0 cdac
 
 * comparator with the controller's input on Q
 Xcmp inp inn clk en q vdd 0 comparator

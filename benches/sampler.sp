@@ -30,8 +30,8 @@ Xbufmon sample_mon sample_src vdd_buf 0 sg13g2_buf_1
 * switches and arrays in the sampling state
 Xswp inp outp sample vdd_sw 0 bootstrap
 Xswn inn outn sample vdd_sw 0 bootstrap
-Xcdacp outp 0 vref vref vref vref vref vref vref vref vref cdac
-Xcdacn outn 0 vref vref vref vref vref vref vref vref vref cdac
+Xcdacp outp 0 vref vref vref vref vref vref vref vref vref 0 cdac
+Xcdacn outn 0 vref vref vref vref vref vref vref vref vref 0 cdac
 
 * comparator on the top plates, held in reset as it is while the switches track
 Vcmp vdd_cmp 0 PWL(0 0 1n 0 3n {vdd})

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 230 60 230 {}
-L 4 -60 -10 -60 230 {}
-L 4 60 -10 60 230 {}
+L 4 -60 250 60 250 {}
+L 4 -60 -10 -60 250 {}
+L 4 60 -10 60 250 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=TOP dir=inout}
 T {TOP} -55 4 0 0 0.2 0.2 {}
@@ -44,5 +44,8 @@ T {B0} -55 184 0 0 0.2 0.2 {}
 L 4 -80 210 -60 210 {}
 B 5 -82.5 207.5 -77.5 212.5 {name=BD dir=inout}
 T {BD} -55 204 0 0 0.2 0.2 {}
-T {@symname} -50 240 0 0 0.25 0.25 {}
+L 4 -80 230 -60 230 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=VSS dir=inout}
+T {VSS} -55 224 0 0 0.2 0.2 {}
+T {@symname} -50 260 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

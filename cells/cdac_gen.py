@@ -19,7 +19,7 @@ def header():
 
 def ports():
     lines = []
-    for index, name in enumerate(["TOP"] + [group for group, _ in GROUPS]):
+    for index, name in enumerate(["TOP"] + [group for group, _ in GROUPS] + ["VSS"]):
         lines.append(f"C {{iopin.sym}} -300 {-600 + 20 * index} 0 0 "
                      f"{{name=p{index} lab={name}}}")
     return lines
@@ -52,6 +52,7 @@ def notes():
         "Units 0-255 B8, 256-383 B7, 384-447 B6, 448-479 B5, 480-495 B4,",
         "496-503 B3, 504-507 B2, 508-509 B1, 510 B0, 511 dummy BD.",
         "Top plate (PLUS, c0) of every unit on TOP.",
+        "VSS ties the layout's dummy ring and shields, which hold no unit of the schematic.",
     ]
     return [f"T {{{line}}} -300 {-760 + 22 * index} 0 0 0.3 0.3 {{}}"
             for index, line in enumerate(text)] + [

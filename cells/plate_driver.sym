@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname scale=@scale"
-template="name=x1 scale=1"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}
@@ -28,4 +28,3 @@ B 5 -82.5 87.5 -77.5 92.5 {name=VSS dir=inout}
 T {VSS} -55 84 0 0 0.2 0.2 {}
 T {@symname} -50 120 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}
-T {scale=@scale} 0 -30 0 0 0.2 0.2 {}

@@ -156,7 +156,7 @@ def _joined_lines(text):
 def array_groups(netlist_text, subcircuit="cdac"):
     """Width and length of every cap_cmim from the top plate to each bottom-plate port, by port.
 
-    Ports after the top plate are the groups from 8 down to 0 and then the dummy. Any other
+    Ports after the top plate are the groups from 8 down to 0, the dummy and VSS. Any other
     element in the array is refused, because it would not be counted.
     """
     lines = _joined_lines(netlist_text)
@@ -169,10 +169,10 @@ def array_groups(netlist_text, subcircuit="cdac"):
     if start is None:
         raise MeasurementError(f"no subcircuit {subcircuit} in the netlist")
     ports = [word.upper() for word in lines[start].split()[2:] if "=" not in word]
-    if len(ports) != GROUPS + 2:
-        raise MeasurementError(f"{subcircuit} has {len(ports)} ports, expected {GROUPS + 2}")
+    if len(ports) != GROUPS + 3:
+        raise MeasurementError(f"{subcircuit} has {len(ports)} ports, expected {GROUPS + 3}")
     top = ports[0]
-    groups = {port: [] for port in ports[1:]}
+    groups = {port: [] for port in ports[1:-1]}
     for line in lines[start + 1:]:
         words = line.split()
         if words[0].lower().startswith(".ends"):
@@ -188,7 +188,7 @@ def array_groups(netlist_text, subcircuit="cdac"):
             groups[nodes[1]].append((evaluate(settings["w"]), evaluate(settings["l"])))
     else:
         raise MeasurementError(f"{subcircuit} has no .ends")
-    return [groups[port] for port in ports[1:]]
+    return [groups[port] for port in ports[1:-1]]
 
 
 def switched_capacitance(groups, coefficients, temp_c):

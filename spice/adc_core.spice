@@ -10,24 +10,35 @@ Xswitch_p VINP TOPP SAMPLE VDD VSS bootstrap
 Xswitch_n VINN TOPN SAMPLE VDD VSS bootstrap
 
 * arrays, dummy unit held at VREF
-Xarray_p TOPP PLATEP8 PLATEP7 PLATEP6 PLATEP5 PLATEP4 PLATEP3 PLATEP2 PLATEP1 PLATEP0 VREFA cdac
-Xarray_n TOPN PLATEN8 PLATEN7 PLATEN6 PLATEN5 PLATEN4 PLATEN3 PLATEN2 PLATEN1 PLATEN0 VREFA cdac
+Xarray_p TOPP PLATEP8 PLATEP7 PLATEP6 PLATEP5 PLATEP4 PLATEP3 PLATEP2 PLATEP1 PLATEP0 VREFA VSS cdac
+Xarray_n TOPN PLATEN8 PLATEN7 PLATEN6 PLATEN5 PLATEN4 PLATEN3 PLATEN2 PLATEN1 PLATEN0 VREFA VSS cdac
 
 * top-plate wiring, estimated from a 90 um by 45 um array
 Ctop_p TOPP VSS 8f
 Ctop_n TOPN VSS 8f
 
 * plate drivers, positive side
-* Drive strength follows the group down to 32 units, where one unit is enough.
-Xdriver_p8 DACP8 DRIVEP8 VDD VREFA VSS plate_driver scale=8
-Xdriver_p7 DACP7 DRIVEP7 VDD VREFA VSS plate_driver scale=4
-Xdriver_p6 DACP6 DRIVEP6 VDD VREFA VSS plate_driver scale=2
-Xdriver_p5 DACP5 DRIVEP5 VDD VREFA VSS plate_driver scale=1
-Xdriver_p4 DACP4 DRIVEP4 VDD VREFA VSS plate_driver scale=1
-Xdriver_p3 DACP3 DRIVEP3 VDD VREFA VSS plate_driver scale=1
-Xdriver_p2 DACP2 DRIVEP2 VDD VREFA VSS plate_driver scale=1
-Xdriver_p1 DACP1 DRIVEP1 VDD VREFA VSS plate_driver scale=1
-Xdriver_p0 DACP0 DRIVEP0 VDD VREFA VSS plate_driver scale=1
+* The unit is repeated with its group down to 64 units, below which one unit is enough.
+Xdriver_p8_0 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_1 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_2 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_3 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_4 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_5 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_6 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p8_7 DACP8 DRIVEP8 VDD VREFA VSS plate_driver
+Xdriver_p7_0 DACP7 DRIVEP7 VDD VREFA VSS plate_driver
+Xdriver_p7_1 DACP7 DRIVEP7 VDD VREFA VSS plate_driver
+Xdriver_p7_2 DACP7 DRIVEP7 VDD VREFA VSS plate_driver
+Xdriver_p7_3 DACP7 DRIVEP7 VDD VREFA VSS plate_driver
+Xdriver_p6_0 DACP6 DRIVEP6 VDD VREFA VSS plate_driver
+Xdriver_p6_1 DACP6 DRIVEP6 VDD VREFA VSS plate_driver
+Xdriver_p5 DACP5 DRIVEP5 VDD VREFA VSS plate_driver
+Xdriver_p4 DACP4 DRIVEP4 VDD VREFA VSS plate_driver
+Xdriver_p3 DACP3 DRIVEP3 VDD VREFA VSS plate_driver
+Xdriver_p2 DACP2 DRIVEP2 VDD VREFA VSS plate_driver
+Xdriver_p1 DACP1 DRIVEP1 VDD VREFA VSS plate_driver
+Xdriver_p0 DACP0 DRIVEP0 VDD VREFA VSS plate_driver
 
 * plate lines, positive side
 Rline_p8 DRIVEP8 PLATEP8 10
@@ -50,16 +61,27 @@ Rline_p0 DRIVEP0 PLATEP0 10
 Cline_p0 PLATEP0 VSS 4f
 
 * plate drivers, negative side
-* Drive strength follows the group down to 32 units, where one unit is enough.
-Xdriver_n8 DACN8 DRIVEN8 VDD VREFA VSS plate_driver scale=8
-Xdriver_n7 DACN7 DRIVEN7 VDD VREFA VSS plate_driver scale=4
-Xdriver_n6 DACN6 DRIVEN6 VDD VREFA VSS plate_driver scale=2
-Xdriver_n5 DACN5 DRIVEN5 VDD VREFA VSS plate_driver scale=1
-Xdriver_n4 DACN4 DRIVEN4 VDD VREFA VSS plate_driver scale=1
-Xdriver_n3 DACN3 DRIVEN3 VDD VREFA VSS plate_driver scale=1
-Xdriver_n2 DACN2 DRIVEN2 VDD VREFA VSS plate_driver scale=1
-Xdriver_n1 DACN1 DRIVEN1 VDD VREFA VSS plate_driver scale=1
-Xdriver_n0 DACN0 DRIVEN0 VDD VREFA VSS plate_driver scale=1
+* The unit is repeated with its group down to 64 units, below which one unit is enough.
+Xdriver_n8_0 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_1 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_2 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_3 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_4 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_5 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_6 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n8_7 DACN8 DRIVEN8 VDD VREFA VSS plate_driver
+Xdriver_n7_0 DACN7 DRIVEN7 VDD VREFA VSS plate_driver
+Xdriver_n7_1 DACN7 DRIVEN7 VDD VREFA VSS plate_driver
+Xdriver_n7_2 DACN7 DRIVEN7 VDD VREFA VSS plate_driver
+Xdriver_n7_3 DACN7 DRIVEN7 VDD VREFA VSS plate_driver
+Xdriver_n6_0 DACN6 DRIVEN6 VDD VREFA VSS plate_driver
+Xdriver_n6_1 DACN6 DRIVEN6 VDD VREFA VSS plate_driver
+Xdriver_n5 DACN5 DRIVEN5 VDD VREFA VSS plate_driver
+Xdriver_n4 DACN4 DRIVEN4 VDD VREFA VSS plate_driver
+Xdriver_n3 DACN3 DRIVEN3 VDD VREFA VSS plate_driver
+Xdriver_n2 DACN2 DRIVEN2 VDD VREFA VSS plate_driver
+Xdriver_n1 DACN1 DRIVEN1 VDD VREFA VSS plate_driver
+Xdriver_n0 DACN0 DRIVEN0 VDD VREFA VSS plate_driver
 
 * plate lines, negative side
 Rline_n8 DRIVEN8 PLATEN8 10

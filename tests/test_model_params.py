@@ -86,7 +86,7 @@ def test_a_header_without_capacitor_corner_or_a_bad_expression_raises(tmp_path):
 
 
 def array_netlist(counts=UNIT_COUNTS, extra=""):
-    ports = ["TOP"] + [f"B{group}" for group in range(8, -1, -1)] + ["BD"]
+    ports = ["TOP"] + [f"B{group}" for group in range(8, -1, -1)] + ["BD", "VSS"]
     lines = [".subckt cdac " + " ".join(ports)]
     number = 0
     for port, count in [(f"B{group}", counts[group]) for group in range(8, -1, -1)] + [("BD", 1)]:

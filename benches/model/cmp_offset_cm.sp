@@ -27,8 +27,8 @@ Vinp inp_source 0 {cm0}
 Vinn inn_source 0 {cm0}
 Rinp inp_source inp 10meg
 Rinn inn_source inn 10meg
-Xarrayp inp 0 vref vref vref vref vref vref vref vref vref cdac
-Xarrayn inn 0 vref vref vref vref vref vref vref vref vref cdac
+Xarrayp inp 0 vref vref vref vref vref vref vref vref vref 0 cdac
+Xarrayn inn 0 vref vref vref vref vref vref vref vref vref 0 cdac
 
 * clock and enable through kit buffers, one decision at the falling edge
 Vclk clk_source 0 PWL(0 {vdd} {fall} {vdd} {fall+edge} 0)

@@ -21,7 +21,7 @@ At ss_1p08V_m20C the convert bench printed "time reversal in Icarus Shim VPI" ab
 Plate drivers as repeated units
 -------------------------------
 
-The first adc_core repeated a unit driver for the larger groups (eight for the 256 group, 40 drivers in all). To cut the plate drivers from 160 transistors to 72, the driver now takes a ``scale`` parameter that widens every device and adds fingers, and each array has nine drivers. xschem writes a symbol's parameters on the ``.subckt`` line only when the cell is netlisted below a parent, so the Makefile netlists each leaf through a one-instance wrapper.
+The first adc_core repeated a unit driver for the larger groups (eight for the 256 group, 40 drivers in all). To cut the plate drivers from 160 transistors to 72, the driver then took a ``scale`` parameter that widened every device and added fingers, with nine drivers an array. A drawn leaf is one fixed cell, so a size parameter cannot be drawn, and the driver is again one unit with no parameter, repeated eight, four and two times for the 256, 128 and 64 groups and once for the others. A convert run at ss_1p08V_m20C with the repeated units gave sixteen good frames at 150 and 200 MHz and the same 0.29 LSB as the scaled drivers. The lane holds 88 more transistors than with the scaled drivers, which lengthens every whole-lane run.
 
 Top plate below 0.1 V during the 256-unit raise
 -----------------------------------------------

@@ -50,18 +50,20 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv scripts/synth_ctrl.tcl
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
-# comparator layout, drawn by a Magic script
+# leaf layouts, each drawn by a Magic script of its own
 # Magic gets no input, because after an error in the script it would wait for commands.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-layout: build/layout/comparator.gds
+layout: $(LAYOUTS)
 
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/comparator.log 2>&1
-	@test -s $@ || { echo "layout: $@ not written, see build/layout/comparator.log"; exit 1; }
-	@grep '^comparator:' build/layout/comparator.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout: $@ not written, see build/layout/$*.log"; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
 # main job: sixteen codes at the typical corner and the transfer curve
 convert: build
@@ -104,10 +106,12 @@ overrange: build
 	  $(foreach pair,$(subst $(comma), ,$(OVERRANGE)),--at $(pair)) --out build/overrange || true
 	cut -d, -f1-5 $(OVERRANGE_RUN)/frames.csv
 
-# tests: measurement code, the layout rules of the drawn comparator, every configuration, then the open items
+# tests: measurement code, the layout rules of every drawn leaf, every configuration, then the open items
 test: build
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) scripts/check_layout_rules.py build/layout/comparator.gds comparator
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) scripts/check_layout_rules.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 	@status=0; for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || status=1; \

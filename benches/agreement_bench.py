@@ -16,6 +16,8 @@ from guibisar import decks, measure, model  # noqa: E402
 from model_bench import prepare  # noqa: E402
 
 FRAMES = 16
+SWEEP_LSB = 8.0
+SWEEP_STEP_LSB = 1 / 16
 
 
 def transistor_frames(work):
@@ -55,15 +57,28 @@ def main():
                          {"mode": "dc", "inputs": levels}, noiseless=True)
 
     difference = modelled - transistor
+
+    # sweep the model about every input to show how far it lies from the transistors' code
+    offsets = np.arange(-SWEEP_LSB, SWEEP_LSB + SWEEP_STEP_LSB / 2, SWEEP_STEP_LSB)
+    print(f"agreement_bench: the model swept {SWEEP_LSB:g} LSB about each input in {SWEEP_STEP_LSB:g} LSB steps")
+    swept = (inputs_lsb[:, None] + offsets[None, :]).ravel()
+    sweep_levels = work / "sweep_inputs.txt"
+    sweep_levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in swept))
+    codes = model.run(image, params_file, work, "sweep", swept.size,
+                      {"mode": "dc", "inputs": sweep_levels}, noiseless=True)
+    residues = measure.code_residues(offsets, codes.reshape(FRAMES, offsets.size), transistor)
+
     with open(work / "agreement.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["frame", "input_lsb", "transistor", "model", "difference"])
+        writer.writerow(["frame", "input_lsb", "transistor", "model", "difference", "residue_lsb"])
         for frame in range(FRAMES):
             writer.writerow([frame, f"{inputs_lsb[frame]:.3f}", transistor[frame], modelled[frame],
-                             difference[frame]])
+                             difference[frame], f"{residues[frame]:.4f}"])
             print(f"agreement_bench: frame {frame:2d} input {inputs_lsb[frame]:8.2f} LSB "
-                  f"transistors {transistor[frame]:4d} model {modelled[frame]:4d}")
+                  f"transistors {transistor[frame]:4d} model {modelled[frame]:4d} "
+                  f"residue {residues[frame]:.3f} LSB")
     print(f"max_diff_lsb = {np.abs(difference).max():.0f}")
+    print(f"residue_lsb = {residues.max():.4f}")
     print(f"mean_diff_lsb = {difference.mean():.3f}")
 
 

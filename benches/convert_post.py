@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 
+from benches import stimulus  # noqa: E402
 from guibisar import measure  # noqa: E402
 from guibisar.waves import read_table  # noqa: E402
 
@@ -49,6 +50,15 @@ def main():
     margins = [frame["sample_margin"] for frame in result["frames"] if frame["sample_margin"] is not None]
     if margins:
         print(f"sample_margin_ns = {min(margins) * 1e9:.3f}")
+    # refuse a run whose probes miss their transitions, which would leave the linearity rows blind
+    if result["plausible"]:
+        pairs = measure.probe_pairs([label for _, label in stimulus.convert_frames()])
+        inputs_lsb = [frame["input_lsb"] for frame in result["frames"]]
+        missed = measure.unstraddled(inputs_lsb, result["slope"], result["offset_lsb"] + measure.MID_EDGE, pairs)
+        if missed:
+            raise measure.MeasurementError(f"the probes of transitions {missed} do not straddle them "
+                                           f"at a gain of {result['slope']:.4f}; regenerate the stimulus")
+        print(f"convert_post: every probe pair straddles its transition by {measure.STRADDLE_MARGIN} code or more")
     print(f"good_frames = {result['good_frames']}")
     print(f"max_error_lsb = {result['max_error_lsb']:.4f}")
 

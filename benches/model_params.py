@@ -64,25 +64,31 @@ def simulate(corner, deck, with_core=True, params=None):
 
 
 def run_array(corner, group_capacitance):
-    """Steps and top-plate capacitance of each side, and the sampled common mode."""
-    simulate(corner, "array_steps.sp")
-    table = read_table(corner.run_dir / "array_reads.txt",
-                       ["first_p", "first_n", "second_p", "second_n", "strobe_p", "strobe_n"])
-    walked = {"p": table["first_p"], "n": table["second_n"]}
-    other = {"p": table["first_n"], "n": table["second_p"]}
-    strobe = {"p": table["strobe_p"], "n": table["strobe_n"]}
+    """Steps and top-plate capacitance of each side, and the sampled common mode.
+
+    Each side is walked in a run of its own from the same start, with the comparator clocked.
+    """
+    reads = {}
+    for side, walk in (("p", 1), ("n", 0)):
+        simulate(corner, "array_steps.sp", params={"walk_p": walk})
+        path = corner.run_dir / f"array_reads_{side}.txt"
+        (corner.run_dir / "array_reads.txt").replace(path)
+        reads[side] = read_table(path, ["plate_p", "plate_n", "late_p", "late_n"])
     array = {}
-    for side in SIDES:
-        steps = fit.array_steps(walked[side])
+    for side, other_side in (("p", "n"), ("n", "p")):
+        table = reads[side]
+        walked = table[f"plate_{side}"]
+        other = table[f"plate_{other_side}"]
+        steps = fit.array_steps(walked)
 
         # check that the other side holds while this one walks
-        if np.ptp(other[side]) > 0.01 * steps[8]:
-            raise MeasurementError(f"the other side moved by {np.ptp(other[side]):.4g} V while side {side} walked")
+        if np.ptp(other) > 0.01 * steps[8]:
+            raise MeasurementError(f"the other side moved by {np.ptp(other):.4g} V while side {side} walked")
         array[side] = {"step_v": steps,
                        "top_cap_f": fit.top_capacitance(group_capacitance, steps, corner.vref),
-                       "settling_v": float(np.max(np.abs(strobe[side][1:] - walked[side][1:]))),
-                       "other_side_v": [float(change) for change in np.diff(other[side])[::-1]]}
-    sampled = float((table["first_p"][0] + table["first_n"][0]) / 2)
+                       "settling_v": float(np.max(np.abs(table[f"late_{side}"][1:] - walked[1:]))),
+                       "other_side_v": [float(change) for change in np.diff(other)[::-1]]}
+    sampled = float((reads["p"]["plate_p"][0] + reads["p"]["plate_n"][0]) / 2)
     return array, sampled
 
 
@@ -195,6 +201,7 @@ def main():
     }
     for side in SIDES:
         figures[f"msb_step_{side}_mv"] = array[side]["step_v"][8] * 1e3
+        figures[f"cross8_{side}_mv"] = array[side]["other_side_v"][8] * 1e3
         figures[f"array_gain_{side}"] = sum(array[side]["step_v"]) / (corner.vref * 511 / 512)
         figures[f"top_cap_{side}_ff"] = array[side]["top_cap_f"] * 1e15
         figures[f"sampler_gain_{side}"] = sampler[side]["poly"][1]

@@ -11,6 +11,7 @@ MID_EDGE = 511.5
 SLOPE_TOLERANCE = 0.05
 OFFSET_LIMIT_LSB = 20.0
 DECISIONS = 10
+STRADDLE_MARGIN = 1.0
 CYCLES = 12
 
 
@@ -100,6 +101,65 @@ def linearity(inputs_lsb, codes):
         "errors_lsb": errors,
         "max_error_lsb": float(np.max(np.abs(errors))),
     }
+
+
+def probe_pairs(labels):
+    """Frame indices of the lower and upper probe of each transition, from labels such as "768 +"."""
+    pairs = {}
+    for index, label in enumerate(labels):
+        words = label.split()
+        if len(words) != 2 or words[1] not in "+-" or not words[0].isdigit():
+            continue
+        pairs.setdefault(int(words[0]), {})[words[1]] = index
+    for code, sides in pairs.items():
+        if set(sides) != {"+", "-"}:
+            raise MeasurementError(f"the probes of transition {code} are not a pair")
+    return {code: (sides["-"], sides["+"]) for code, sides in sorted(pairs.items())}
+
+
+def unstraddled(inputs_lsb, slope, intercept, pairs, margin=STRADDLE_MARGIN):
+    """Transitions whose probe pair does not lie either side of it on the best-fit line.
+
+    The edge between codes c - 1 and c lies where the line reads c - 0.5. Each probe must read at
+    least margin codes beyond it, because a probe next to its transition reads at most one code off
+    however far the decision is shifted.
+    """
+    inputs_lsb = _as_array(inputs_lsb, "inputs")
+    if not (np.isfinite(slope) and np.isfinite(intercept)) or slope <= 0:
+        raise MeasurementError("the probes need a rising best-fit line")
+    failed = []
+    for code, (lower, upper) in pairs.items():
+        if max(lower, upper) >= inputs_lsb.size:
+            raise MeasurementError(f"a probe of transition {code} has no frame")
+        edge = code - 0.5
+        below = slope * inputs_lsb[lower] + intercept
+        above = slope * inputs_lsb[upper] + intercept
+        if below > edge - margin or above < edge + margin:
+            failed.append(code)
+    return failed
+
+
+def code_residues(offsets_lsb, codes, targets):
+    """Distance in LSB from each frame's input to the nearest input of a sweep that gives its target code.
+
+    codes[i][k] is the code of frame i's input moved by offsets_lsb[k]. A frame whose sweep never
+    gives its target fails, because its distance is not known.
+    """
+    offsets = _as_array(offsets_lsb, "offsets")
+    if np.any(np.diff(offsets) <= 0) or not offsets[0] < 0 < offsets[-1]:
+        raise MeasurementError("the offsets must ascend through zero")
+    codes = np.asarray(codes)
+    targets = np.asarray(targets)
+    if codes.ndim != 2 or codes.shape != (targets.size, offsets.size):
+        raise MeasurementError("the swept codes must hold one row a frame and one column an offset")
+    residues = []
+    for frame, (row, target) in enumerate(zip(codes, targets)):
+        hits = offsets[row == target]
+        if hits.size == 0:
+            raise MeasurementError(f"frame {frame}: code {target} lies beyond the sweep of "
+                                   f"{offsets[0]:g} to {offsets[-1]:g} LSB")
+        residues.append(float(np.min(np.abs(hits))))
+    return np.array(residues)
 
 
 def clock_edges(time, reset_n, clock, threshold):

@@ -553,6 +553,116 @@ def test_a_shift_of_two_lsb_is_left_to_the_model():
     assert line["max_error_lsb"] < 2.0
 
 
+
+# Probe pairs against the fitted gain
+
+def convert_pairs():
+    return measure.probe_pairs([label for _, label in stimulus.convert_frames()])
+
+
+def straddle_check(gain):
+    inputs = convert_inputs()
+    line = measure.linearity(inputs, sar_codes(inputs, gain))
+    intercept = line["offset_lsb"] + measure.MID_EDGE
+    return measure.unstraddled(inputs, line["slope"], intercept, convert_pairs())
+
+
+def test_the_convert_frames_hold_six_probe_pairs():
+    pairs = convert_pairs()
+    assert sorted(pairs) == [128, 256, 384, 640, 768, 896]
+    inputs = convert_inputs()
+    for code, (lower, upper) in pairs.items():
+        assert inputs[lower] < (code - 512) / stimulus.NOMINAL_GAIN < inputs[upper]
+
+
+@pytest.mark.parametrize("gain", stimulus.GAINS)
+def test_every_pair_straddles_at_the_measured_gains(gain):
+    assert straddle_check(gain) == []
+
+
+def test_a_gain_moved_past_the_probes_is_refused():
+    # Walk the gain up and down from the nominal one until a pair no longer straddles.
+    found = {}
+    for direction in (1, -1):
+        for step in range(1, 200):
+            gain = stimulus.NOMINAL_GAIN + direction * 0.0005 * step
+            missed = straddle_check(gain)
+            if missed:
+                found[direction] = (gain, missed)
+                break
+    print("first refused gains:", found)
+    assert set(found) == {1, -1}
+    # the outer transitions go first, well inside the gains that a drawn array could give
+    for gain, missed in found.values():
+        assert abs(gain - stimulus.NOMINAL_GAIN) < 0.02
+        assert set(missed) <= {128, 896, 256, 768}
+
+
+def test_straddle_knows_lower_from_upper():
+    inputs = [-10.0, 10.0]
+    assert measure.unstraddled(inputs, 1.0, 511.5, {512: (0, 1)}) == []
+    assert measure.unstraddled(inputs, 1.0, 511.5, {512: (1, 0)}) == [512]
+    # one code beyond the edge is the least that counts
+    assert measure.unstraddled([-1.1, 1.1], 1.0, 511.5, {512: (0, 1)}) == []
+    assert measure.unstraddled([-0.9, 1.1], 1.0, 511.5, {512: (0, 1)}) == [512]
+    assert measure.unstraddled([-1.1, 0.9], 1.0, 511.5, {512: (0, 1)}) == [512]
+
+
+def test_straddle_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        measure.probe_pairs(["end", "768 +", "256 -"])
+    with pytest.raises(MeasurementError):
+        measure.unstraddled([1.0, 2.0], float("nan"), 511.5, {512: (0, 1)})
+    with pytest.raises(MeasurementError):
+        measure.unstraddled([1.0, 2.0], -1.0, 511.5, {512: (0, 1)})
+    with pytest.raises(MeasurementError):
+        measure.unstraddled([1.0, 2.0], 1.0, 511.5, {512: (0, 5)})
+
+
+
+# Residues of the model against the transistors' codes
+
+def swept_ideal(inputs_lsb, offsets, gain=1.0):
+    return np.array([sar_codes(level + offsets, gain) for level in inputs_lsb])
+
+
+def test_residue_is_the_distance_to_the_target_codes_nearest_input():
+    offsets = np.arange(-4, 4 + 1 / 32, 1 / 16)
+    inputs = np.array([0.25, -100.75])
+    targets = np.array([512, 410])
+    residues = measure.code_residues(offsets, swept_ideal(inputs, offsets), targets)
+    # 0.25 lies in code 512 (0 to 1 LSB); code 410 spans -102 to -101, 0.25 LSB below -100.75
+    assert residues == pytest.approx([0.0, 0.3125], abs=1e-9)
+
+
+def test_residue_of_a_shifted_model_grows_with_the_shift_in_both_orders():
+    offsets = np.arange(-4, 4 + 1 / 32, 1 / 16)
+    inputs = np.array([10.5, -20.5])
+    # the inputs sit on code centres, so a code 1.3 LSB away lies 0.5 LSB off and one 2.3 away 1.5
+    near = measure.code_residues(offsets, swept_ideal(inputs, offsets), sar_codes(inputs + 1.3, 1.0))
+    far = measure.code_residues(offsets, swept_ideal(inputs, offsets), sar_codes(inputs - 2.3, 1.0))
+    assert near == pytest.approx([0.5, 0.5], abs=0.07)
+    assert far == pytest.approx([1.5, 1.5], abs=0.07)
+    for order in ((1.3, -2.3), (-2.3, 1.3)):
+        targets = [sar_codes([level + shift], 1.0)[0] for level, shift in zip(inputs, order)]
+        mixed = measure.code_residues(offsets, swept_ideal(inputs, offsets), targets)
+        assert mixed.max() == pytest.approx(1.5, abs=0.07)
+        assert mixed.argmax() == order.index(-2.3)
+
+
+def test_residue_refuses_a_code_beyond_the_sweep_or_garbled_input():
+    offsets = np.arange(-2, 2 + 1 / 32, 1 / 16)
+    inputs = np.array([0.5])
+    with pytest.raises(MeasurementError):
+        measure.code_residues(offsets, swept_ideal(inputs, offsets), [520])
+    with pytest.raises(MeasurementError):
+        measure.code_residues(offsets[::-1], swept_ideal(inputs, offsets), [512])
+    with pytest.raises(MeasurementError):
+        measure.code_residues(offsets, swept_ideal(inputs, offsets)[:, :-1], [512])
+    with pytest.raises(MeasurementError):
+        measure.code_residues(offsets + 10, swept_ideal(inputs, offsets), [512])
+
+
 # Device stress
 
 SWITCH = """* switch

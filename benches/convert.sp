@@ -5,6 +5,8 @@ guibisar convert bench: sixteen DC frames across the range and beside the first 
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
 .param tstop={t0+193*tclk}
+* largest time step, where the edges' breakpoints do not bound it
+.param maxstep=20p
 
 .include spice/adc_core.spice
 .include benches/cosim/sar_ctrl_cosim.spice
@@ -77,7 +79,7 @@ Cq q 0 5f
 .options method=gear reltol=1e-4 xtrtol=7
 .save v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(xcore.xcomparator.clk_eval) v(inp_source) v(inn_source) v(rst_n) v(clk) v(sample) v(xcore.topp) v(xcore.topn)
-.tran 50p {tstop} 0 20p uic
+.tran 50p {tstop} 0 {maxstep} uic
 
 * top-plate extremes after reset, for the stress rule
 .meas tran top_p_max max v(xcore.topp) from=20n

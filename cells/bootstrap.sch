@@ -123,10 +123,19 @@ C {lab_pin.sym} 880 900 0 0 {name=l66 lab=DELAY}
 C {lab_pin.sym} 920 930 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l68 lab=VSS}
 T {reset delay, minimum size} 880 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CB model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l69 lab=BOOST_HI}
-C {lab_pin.sym} 900 30 0 0 {name=l70 lab=BOOST_LO}
-T {boost capacitor, 1.10 pF for a gate drive near VDD at ss; 0.87 pF lost 20 mV to MV} 880 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CB1 model=cap_cmim w=13.47e-6 l=13.47e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l80 lab=BOOST_HI}
+C {lab_pin.sym} 900 30 0 0 {name=l81 lab=BOOST_LO}
+C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=CB2 model=cap_cmim w=13.47e-6 l=13.47e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1050 -30 0 0 {name=l82 lab=BOOST_HI}
+C {lab_pin.sym} 1050 30 0 0 {name=l83 lab=BOOST_LO}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CB3 model=cap_cmim w=13.47e-6 l=13.47e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l84 lab=BOOST_HI}
+C {lab_pin.sym} 1200 30 0 0 {name=l85 lab=BOOST_LO}
+C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=CB4 model=cap_cmim w=13.47e-6 l=13.47e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1350 -30 0 0 {name=l86 lab=BOOST_HI}
+C {lab_pin.sym} 1350 30 0 0 {name=l87 lab=BOOST_LO}
+T {boost capacitor, four 13.47 um units, 1.10 pF for a gate drive near VDD at ss; 0.87 pF lost 20 mV to MV} 880 50 0 0 0.2 0.2 {}
 T {MS has an even finger count with VOUT on its drain, which takes the inner diffusions and keeps the top plate load low.} -300 -520 0 0 0.25 0.25 {}
 T {MR turns on two gate delays after SAMPLE_B, so the boost capacitor is grounded only once MB is off.} -300 -495 0 0 0.25 0.25 {}
 T {Grounding it sooner pulls the input through MB while MS still conducts.} -300 -470 0 0 0.25 0.25 {}

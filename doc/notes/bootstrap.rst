@@ -29,7 +29,7 @@ low input turns off about as fast as a high one.
      - 15 um, 6 fingers, VOUT on the drain
      - switch
    * - CB
-     - cap_cmim 27 um x 27 um, 1.10 pF
+     - four cap_cmim units of 13.47 um square, 1.10 pF
      - boost capacitor
    * - MB, MR
      - 2 um, 6 um
@@ -210,3 +210,114 @@ in the control section from a .csparam copy of vdd.
 Two signoff sim runs of the same configuration and bench, started together,
 empty each other's run folder. Parallel runs need configurations with
 different names.
+
+Layout
+------
+
+``layout/bootstrap.tcl`` draws the switch in Magic with the kit's device
+generators (``make layout`` writes build/layout/bootstrap.gds). The cell is
+48.89 um by 28.74 um (1405 um2). The devices stand in two rows on the left and
+the boost capacitor fills the right, as four cap_cmim units of 13.47 um square
+in a 2 by 2 grid on one Metal5 bottom plate (BOOST_LO) under one TopMetal1
+sheet (BOOST_HI). Four units of 13.47 um give 1097.3 fF against 1097.8 fF for
+the single 27 um unit, because their larger perimeter makes up most of the
+smaller area.
+
+The lower row holds MS, MB, MC, MP, MT, MV and MXG. Its N-well and tie rail
+are on BOOST_HI, which is the bulk of MC and MP, and the top plate comes down
+to that rail through a Metal5 island beside the bottom plate. The upper row
+holds the inverter, the reset delay, MR, MD, MU, MDP, MX and MXS, in an N-well
+on VDD. Each row has a substrate tie rail below its NMOS devices, and the
+project's rule script finds every N+ area within 5.33 um of a tie.
+
+MS has VOUT on its three inner diffusions and VIN on the four outer ones.
+The VOUT and VIN tracks are the two nearest MS, so that its stripes stay
+short. GATE joins the gates of MS, MB, MC and MXG, the drains of MT and MV and
+the drain of MP with one riser between MT and MS, and no VSS wire runs beside
+it. The ports and the nets that the sampler bench probes are labelled on metal
+in the top cell.
+
+.. image:: ../bootstrap_layout.png
+
+.. list-table:: Extracted wiring capacitance
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest parts
+   * - GATE
+     - 9.9 fF
+     - 3.3 fF to CASCODE (MT and MV), 1.9 fF to VDD, 1.8 fF to BOOST_HI, 1.6 fF to VSS
+   * - VOUT
+     - 3.6 fF
+     - 3.1 fF to VIN (the interleaved stripes of MS)
+   * - VIN
+     - 4.8 fF
+     - 3.1 fF to VOUT, 0.8 fF to BOOST_LO
+   * - BOOST_HI
+     - 15.0 fF
+     - 5.7 fF to VSS, 5.1 fF to BOOST_LO outside the units
+
+The 5.1 fF from BOOST_HI to BOOST_LO adds to CB. The rest of BOOST_HI's
+wiring and GATE's come to about 18 fF, which takes about 1.6% of the boost
+against 1.10 pF. In all, the cell has 73.5 fF of extracted wiring.
+
+Drawn results
+~~~~~~~~~~~~~
+
+``signoff/bootstrap.toml`` checks the drawn cell alone. It passes the kit's
+DRC and LVS and simulates the extracted switch in ``benches/sampler_short.sp``,
+a shorter copy of the lane's sampler bench. It has the same arrays, the
+schematic comparator on the top plates and the same frame timing, with 12
+frames of an input at 5/12 of the sample rate. Harmonics 2 to 5 fall into bins
+2, 3, 4 and 1. The on-resistance monitor is left out, so the stress figure
+covers the sampled switch alone and no on-resistance is printed.
+
+.. list-table:: Short sampler bench, extracted switch
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+   * - sfdr_dbc
+     - 91.2
+     - 87.6
+     - 88.7
+   * - pedestal_mv
+     - 13.6
+     - 10.7
+     - 17.5
+   * - power_uw, both switches
+     - 6.8
+     - 5.2
+     - 8.8
+   * - stress_max_v
+     - 1.28 (MR, LO_RESET to BOOST_LO)
+     - 1.16 (MD drain-source)
+     - 1.42 (MR, LO_RESET to BOOST_LO)
+   * - CPU seconds
+     - 101
+     - 108
+     - 108
+
+At tt the lane's 64-frame bench on the same extracted switch gives 93.6 dBc,
+with HD3 setting it at -93.6 dBc, and took 704 s of CPU. The short bench reads
+2.5 dB lower, with HD3 at -91.2 dBc and HD5 at -91.8 dBc. Its pedestal,
+power and stress agree with the long run within 0.01 mV, 0.01 uW and 1 mV.
+
+Layout problems met
+~~~~~~~~~~~~~~~~~~~
+
+In the first cut VOUT lay on the track nearest the VSS rail and VIN on the
+next, so MS's stripes ran down past three tracks to reach them, and VIN
+coupled 4.5 fF onto VOUT. VOUT and VIN now take the two tracks nearest MS,
+with GATE sharing VIN's track left of MS, and the coupling fell to 3.1 fF.
+
+The via stacks down from the top plate and the bottom plate left small
+Metal2 and Metal3 pads that failed the minimum area rules (M2.d and M3.d,
+0.144 um2). Each stack now has a wider pad on those layers.
+
+A 16-frame short bench took 210 s of CPU at tt, because the extracted
+switch has one device for every finger (42 against 19) and three switches ran
+in the deck. With 12 frames and no monitor a run takes about 105 s.

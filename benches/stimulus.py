@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONVERT_DECK = ROOT / "benches" / "convert.sp"
-TESTMODE_DECK = ROOT / "benches" / "testmode.sp"
+TESTMODE_DECKS = {512: ROOT / "benches" / "testmode.sp", 768: ROOT / "benches" / "testmode_768.sp"}
 BEGIN = "* input frames, written by benches/stimulus.py"
 END = "* end of input frames"
 
@@ -63,23 +63,25 @@ def convert_frames():
     return [frame for pair in zip(high, low) for frame in pair]
 
 
-def testmode_frames():
-    """(mode, TM_CODE, input in LSB) of every testmode frame, in order."""
-    frames = [("normal", 0, level) for level in MSB_SWEEP]
-    frames += [("test", 512, level) for level in MSB_SWEEP]
-    frames += [("normal", 0, level) for level in sweep_768()]
-    frames += [("test", 768, level) for level in sweep_768()]
-    return frames
+def testmode_levels(edge):
+    """Inputs in LSB of the sweep across one edge."""
+    if edge == 512:
+        return MSB_SWEEP
+    if edge == 768:
+        return sweep_768()
+    raise ValueError(f"no testmode sweep for edge {edge}")
 
 
-def sweeps():
-    """(first frame, frames, mode, edge) of each testmode sweep."""
-    result, first = [], 0
-    for mode, edge, levels in (("normal", 512, MSB_SWEEP), ("test", 512, MSB_SWEEP),
-                               ("normal", 768, sweep_768()), ("test", 768, sweep_768())):
-        result.append((first, len(levels), mode, edge))
-        first += len(levels)
-    return result
+def testmode_frames(edge):
+    """(mode, TM_CODE, input in LSB) of every frame of one edge's testmode deck, in order."""
+    levels = testmode_levels(edge)
+    return [("normal", 0, level) for level in levels] + [("test", edge, level) for level in levels]
+
+
+def sweeps(edge):
+    """(first frame, frames, mode, edge) of each sweep of one edge's testmode deck."""
+    count = len(testmode_levels(edge))
+    return [(0, count, "normal", edge), (count, count, "test", edge)]
 
 
 def pwl(name, nodes, levels):
@@ -109,18 +111,24 @@ def convert_block():
     return lines
 
 
-def testmode_block():
-    frames = testmode_frames()
+def testmode_block(edge):
+    frames = testmode_frames(edge)
     lines = [BEGIN, "* frame, mode, TM_CODE, input in LSB"]
     for index, (mode, code, level) in enumerate(frames):
         lines.append(f"* {index:2d} {mode:6s} {code:4d} {level:8.3f}")
     lines += [f".param vd{index}={{{level:.3f}*lsb}}" for index, (_, _, level) in enumerate(frames)]
+    lines.append(f".param tstop={{t0+{12 * len(frames) + 1}*tclk}}")
     lines += input_sources(len(frames))
     lines.append(pwl("VTM", "tm 0", ["{vdd}" if mode == "test" else "0" for mode, _, _ in frames]))
     lines.append(pwl("VTMC9", "tmc9 0", ["{vdd}" if code & 512 else "0" for _, code, _ in frames]))
     lines.append(pwl("VTMC8", "tmc8 0", ["{vdd}" if code & 256 else "0" for _, code, _ in frames]))
     lines.append(END)
     return lines
+
+
+def decks():
+    """Each deck with the block of input frames it must hold."""
+    return [(CONVERT_DECK, convert_block())] + [(deck, testmode_block(edge)) for edge, deck in TESTMODE_DECKS.items()]
 
 
 def replace_block(text, block):
@@ -149,7 +157,7 @@ def main():
     parser.add_argument("--check", action="store_true", help="fail if a deck differs from its frames")
     args = parser.parse_args()
     stale = []
-    for deck, block in ((CONVERT_DECK, convert_block()), (TESTMODE_DECK, testmode_block())):
+    for deck, block in decks():
         text = deck.read_text()
         updated = replace_block(text, block)
         if updated == text:

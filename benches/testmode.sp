@@ -4,7 +4,8 @@ guibisar testmode bench: MSB transition in normal and test mode
 .param tclk={1/fclk} vcm=0.55 lsb={1.8/1024}
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
-.param tstop={t0+361*tclk}
+* largest time step, where the edges' breakpoints do not bound it
+.param maxstep=20p
 
 .include spice/adc_core.spice
 .include benches/cosim/sar_ctrl_cosim.spice
@@ -42,20 +43,6 @@ VTMC tmc 0 0
 * 13 test    512    0.375
 * 14 test    512    0.625
 * 15 test    512    0.875
-* 16 normal    0  248.378
-* 17 normal    0  248.878
-* 18 normal    0  249.378
-* 19 normal    0  249.878
-* 20 normal    0  250.378
-* 21 normal    0  250.878
-* 22 normal    0  251.378
-* 23 test    768  248.378
-* 24 test    768  248.878
-* 25 test    768  249.378
-* 26 test    768  249.878
-* 27 test    768  250.378
-* 28 test    768  250.878
-* 29 test    768  251.378
 .param vd0={-0.875*lsb}
 .param vd1={-0.625*lsb}
 .param vd2={-0.375*lsb}
@@ -72,25 +59,12 @@ VTMC tmc 0 0
 .param vd13={0.375*lsb}
 .param vd14={0.625*lsb}
 .param vd15={0.875*lsb}
-.param vd16={248.378*lsb}
-.param vd17={248.878*lsb}
-.param vd18={249.378*lsb}
-.param vd19={249.878*lsb}
-.param vd20={250.378*lsb}
-.param vd21={250.878*lsb}
-.param vd22={251.378*lsb}
-.param vd23={248.378*lsb}
-.param vd24={248.878*lsb}
-.param vd25={249.378*lsb}
-.param vd26={249.878*lsb}
-.param vd27={250.378*lsb}
-.param vd28={250.878*lsb}
-.param vd29={251.378*lsb}
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2} {t0+186*tclk} {vcm+vd15/2} {t0+186*tclk+100p} {vcm+vd16/2} {t0+198*tclk} {vcm+vd16/2} {t0+198*tclk+100p} {vcm+vd17/2} {t0+210*tclk} {vcm+vd17/2} {t0+210*tclk+100p} {vcm+vd18/2} {t0+222*tclk} {vcm+vd18/2} {t0+222*tclk+100p} {vcm+vd19/2} {t0+234*tclk} {vcm+vd19/2} {t0+234*tclk+100p} {vcm+vd20/2} {t0+246*tclk} {vcm+vd20/2} {t0+246*tclk+100p} {vcm+vd21/2} {t0+258*tclk} {vcm+vd21/2} {t0+258*tclk+100p} {vcm+vd22/2} {t0+270*tclk} {vcm+vd22/2} {t0+270*tclk+100p} {vcm+vd23/2} {t0+282*tclk} {vcm+vd23/2} {t0+282*tclk+100p} {vcm+vd24/2} {t0+294*tclk} {vcm+vd24/2} {t0+294*tclk+100p} {vcm+vd25/2} {t0+306*tclk} {vcm+vd25/2} {t0+306*tclk+100p} {vcm+vd26/2} {t0+318*tclk} {vcm+vd26/2} {t0+318*tclk+100p} {vcm+vd27/2} {t0+330*tclk} {vcm+vd27/2} {t0+330*tclk+100p} {vcm+vd28/2} {t0+342*tclk} {vcm+vd28/2} {t0+342*tclk+100p} {vcm+vd29/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2} {t0+186*tclk} {vcm-vd15/2} {t0+186*tclk+100p} {vcm-vd16/2} {t0+198*tclk} {vcm-vd16/2} {t0+198*tclk+100p} {vcm-vd17/2} {t0+210*tclk} {vcm-vd17/2} {t0+210*tclk+100p} {vcm-vd18/2} {t0+222*tclk} {vcm-vd18/2} {t0+222*tclk+100p} {vcm-vd19/2} {t0+234*tclk} {vcm-vd19/2} {t0+234*tclk+100p} {vcm-vd20/2} {t0+246*tclk} {vcm-vd20/2} {t0+246*tclk+100p} {vcm-vd21/2} {t0+258*tclk} {vcm-vd21/2} {t0+258*tclk+100p} {vcm-vd22/2} {t0+270*tclk} {vcm-vd22/2} {t0+270*tclk+100p} {vcm-vd23/2} {t0+282*tclk} {vcm-vd23/2} {t0+282*tclk+100p} {vcm-vd24/2} {t0+294*tclk} {vcm-vd24/2} {t0+294*tclk+100p} {vcm-vd25/2} {t0+306*tclk} {vcm-vd25/2} {t0+306*tclk+100p} {vcm-vd26/2} {t0+318*tclk} {vcm-vd26/2} {t0+318*tclk+100p} {vcm-vd27/2} {t0+330*tclk} {vcm-vd27/2} {t0+330*tclk+100p} {vcm-vd28/2} {t0+342*tclk} {vcm-vd28/2} {t0+342*tclk+100p} {vcm-vd29/2})
-VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} 0 {t0+198*tclk} 0 {t0+198*tclk+100p} 0 {t0+210*tclk} 0 {t0+210*tclk+100p} 0 {t0+222*tclk} 0 {t0+222*tclk+100p} 0 {t0+234*tclk} 0 {t0+234*tclk+100p} 0 {t0+246*tclk} 0 {t0+246*tclk+100p} 0 {t0+258*tclk} 0 {t0+258*tclk+100p} 0 {t0+270*tclk} 0 {t0+270*tclk+100p} {vdd} {t0+282*tclk} {vdd} {t0+282*tclk+100p} {vdd} {t0+294*tclk} {vdd} {t0+294*tclk+100p} {vdd} {t0+306*tclk} {vdd} {t0+306*tclk+100p} {vdd} {t0+318*tclk} {vdd} {t0+318*tclk+100p} {vdd} {t0+330*tclk} {vdd} {t0+330*tclk+100p} {vdd} {t0+342*tclk} {vdd} {t0+342*tclk+100p} {vdd})
-VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} 0 {t0+198*tclk} 0 {t0+198*tclk+100p} 0 {t0+210*tclk} 0 {t0+210*tclk+100p} 0 {t0+222*tclk} 0 {t0+222*tclk+100p} 0 {t0+234*tclk} 0 {t0+234*tclk+100p} 0 {t0+246*tclk} 0 {t0+246*tclk+100p} 0 {t0+258*tclk} 0 {t0+258*tclk+100p} 0 {t0+270*tclk} 0 {t0+270*tclk+100p} {vdd} {t0+282*tclk} {vdd} {t0+282*tclk+100p} {vdd} {t0+294*tclk} {vdd} {t0+294*tclk+100p} {vdd} {t0+306*tclk} {vdd} {t0+306*tclk+100p} {vdd} {t0+318*tclk} {vdd} {t0+318*tclk+100p} {vdd} {t0+330*tclk} {vdd} {t0+330*tclk+100p} {vdd} {t0+342*tclk} {vdd} {t0+342*tclk+100p} {vdd})
-VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} 0 {t0+114*tclk} 0 {t0+114*tclk+100p} 0 {t0+126*tclk} 0 {t0+126*tclk+100p} 0 {t0+138*tclk} 0 {t0+138*tclk+100p} 0 {t0+150*tclk} 0 {t0+150*tclk+100p} 0 {t0+162*tclk} 0 {t0+162*tclk+100p} 0 {t0+174*tclk} 0 {t0+174*tclk+100p} 0 {t0+186*tclk} 0 {t0+186*tclk+100p} 0 {t0+198*tclk} 0 {t0+198*tclk+100p} 0 {t0+210*tclk} 0 {t0+210*tclk+100p} 0 {t0+222*tclk} 0 {t0+222*tclk+100p} 0 {t0+234*tclk} 0 {t0+234*tclk+100p} 0 {t0+246*tclk} 0 {t0+246*tclk+100p} 0 {t0+258*tclk} 0 {t0+258*tclk+100p} 0 {t0+270*tclk} 0 {t0+270*tclk+100p} {vdd} {t0+282*tclk} {vdd} {t0+282*tclk+100p} {vdd} {t0+294*tclk} {vdd} {t0+294*tclk+100p} {vdd} {t0+306*tclk} {vdd} {t0+306*tclk+100p} {vdd} {t0+318*tclk} {vdd} {t0+318*tclk+100p} {vdd} {t0+330*tclk} {vdd} {t0+330*tclk+100p} {vdd} {t0+342*tclk} {vdd} {t0+342*tclk+100p} {vdd})
+.param tstop={t0+193*tclk}
+VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2})
+VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2})
+VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd})
+VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd})
+VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} 0 {t0+114*tclk} 0 {t0+114*tclk+100p} 0 {t0+126*tclk} 0 {t0+126*tclk+100p} 0 {t0+138*tclk} 0 {t0+138*tclk+100p} 0 {t0+150*tclk} 0 {t0+150*tclk+100p} 0 {t0+162*tclk} 0 {t0+162*tclk+100p} 0 {t0+174*tclk} 0 {t0+174*tclk+100p} 0)
 * end of input frames
 
 Xcontroller clk rst_n tm tmc9 tmc8 tmc tmc tmc tmc tmc tmc tmc tmc q
@@ -106,7 +80,7 @@ Cq q 0 5f
 * XSPICE would cut trtol to 1 and double the time steps; 7 is the analog default.
 .options method=gear reltol=1e-4 xtrtol=7
 .save v(valid) v(bit) v(data9) v(data8) v(inp_source) v(inn_source) v(rst_n) v(clk) v(tm)
-.tran 50p {tstop} 0 20p uic
+.tran 50p {tstop} 0 {maxstep} uic
 
 .control
 set num_threads=1

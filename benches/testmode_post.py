@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""MSB transition in normal and test mode, from the testmode bench's waveforms."""
+"""Transition in normal and test mode, from a testmode bench's waveforms."""
 
+import argparse
 import os
 import pathlib
 import sys
@@ -13,8 +14,6 @@ from benches import stimulus  # noqa: E402
 from guibisar import measure  # noqa: E402
 from guibisar.waves import read_table  # noqa: E402
 
-SWEEPS = stimulus.sweeps()
-FRAMES = len(stimulus.testmode_frames())
 REQUIRED = ["time", "v(valid)", "v(bit)", "v(data9)", "v(data8)", "v(inp_source)",
             "v(inn_source)", "v(rst_n)", "v(clk)"]
 HELD_CYCLES = np.arange(4, 13)
@@ -39,19 +38,19 @@ def frame_decisions(table, edges, windows, valid_edges, threshold, frame, mode, 
     return float(np.mean(bits))
 
 
-def transitions(table, threshold):
-    """Transition of each sweep in LSB, keyed by (mode, edge)."""
+def transitions(table, threshold, edge):
+    """Transition of each sweep across one edge in LSB, keyed by (mode, edge)."""
     time = table["time"]
 
     # find the rising clock edges after reset
     edges = measure.clock_edges(time, table["v(rst_n)"], table["v(clk)"], threshold)
-    windows = measure.frame_windows(edges, FRAMES)
+    windows = measure.frame_windows(edges, len(stimulus.testmode_frames(edge)))
     valid_edges = measure.crossings(time, table["v(valid)"], threshold)
     inputs = table["v(inp_source)"] - table["v(inn_source)"]
 
     # locate each sweep's transition, reading the input as the switches open
     found = {}
-    for first, count, mode, edge in SWEEPS:
+    for first, count, mode, _ in stimulus.sweeps(edge):
         frames = np.arange(first, first + count)
         levels = measure.sample_at(time, inputs, edges[measure.CYCLES * frames + 2]) / measure.LSB_V
         shares = [frame_decisions(table, edges, windows, valid_edges, threshold, frame, mode, edge)
@@ -64,14 +63,18 @@ def transitions(table, threshold):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--edge", type=int, choices=sorted(stimulus.TESTMODE_DECKS), default=512,
+                        help="the edge that the deck's sweeps cross")
+    edge = parser.parse_args().edge
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     table = read_table(run_dir / "testmode.txt", REQUIRED)
-    found = transitions(table, vdd / 2)
-    print(f"normal_msb_edge_lsb = {found[('normal', 512)]:.4f}")
-    print(f"test_msb_edge_lsb = {found[('test', 512)]:.4f}")
-    print(f"msb_shift_lsb = {abs(found[('test', 512)] - found[('normal', 512)]):.4f}")
-    print(f"shift768_lsb = {abs(found[('test', 768)] - found[('normal', 768)]):.4f}")
+    found = transitions(table, vdd / 2, edge)
+    prefix = "msb_" if edge == 512 else ""
+    print(f"normal_{prefix}edge_lsb = {found[('normal', edge)]:.4f}")
+    print(f"test_{prefix}edge_lsb = {found[('test', edge)]:.4f}")
+    print(f"{prefix}shift_lsb = {abs(found[('test', edge)] - found[('normal', edge)]):.4f}")
 
 
 if __name__ == "__main__":

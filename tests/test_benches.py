@@ -59,10 +59,10 @@ def test_power_frames_count_extra_and_missing_pulses(clocks, valid, expected):
     assert power_post.count_pulses(power_record(clocks=clocks, valid=valid), VDD / 2, 2) == expected
 
 
-def run_post(script, run_dir):
+def run_post(script, run_dir, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
-                          env=environment, cwd=ROOT)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], capture_output=True,
+                          text=True, env=environment, cwd=ROOT)
 
 
 def test_power_post_prints_bad_frames(tmp_path):
@@ -129,9 +129,79 @@ def test_sampler_stress_fails_on_a_net_the_deck_did_not_measure(tmp_path):
         sampler_post.switch_stress(tmp_path)
 
 
-def synthetic_testmode(edges, drop_edge=None):
-    """Controller outputs of the testmode frame plan for a converter with the given transitions."""
-    frames = stimulus.testmode_frames()
+def sampler_run(run_dir, frames, signal_bin, spur_dbc, monitor_gate_in=1.1):
+    """A sampler run folder whose held samples carry a third harmonic at spur_dbc."""
+    phase = 2 * np.pi * signal_bin * np.arange(frames) / frames
+    differential = 0.85 * np.sin(phase) + 0.85 * 10 ** (-spur_dbc / 20) * np.sin(3 * phase + 0.4)
+    table = {"held_p": 0.55 + differential / 2, "held_n": 0.55 - differential / 2, "track_cm": np.full(frames, 0.56)}
+    write_table(run_dir / "held.txt", table)
+    (run_dir / "cells.spice").write_text(SWITCH_CELL)
+    (run_dir / "run.sp").write_text(SAMPLER_DECK)
+    (run_dir / "stress.txt").write_text(stress_table(monitor_gate_in))
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} not printed")
+
+
+@pytest.mark.parametrize("frames, signal_bin, spur_dbc", [(64, 31, 60.0), (12, 5, 72.0), (16, 7, 70.0)])
+def test_sampler_post_measures_a_known_spur_on_each_record(tmp_path, frames, signal_bin, spur_dbc):
+    sampler_run(tmp_path, frames, signal_bin, spur_dbc)
+    arguments = [] if frames == 64 else ["--frames", str(frames), "--signal-bin", str(signal_bin)]
+    result = run_post("sampler_post.py", tmp_path, *arguments)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert figure(result.stdout, "sfdr_dbc") == pytest.approx(spur_dbc, abs=0.01)
+    assert figure(result.stdout, "pedestal_mv") == pytest.approx(10.0, abs=1e-6)
+    assert figure(result.stdout, "stress_max_v") == pytest.approx(1.25)
+
+
+def test_sampler_post_counts_the_stress_of_the_listed_switches_only(tmp_path):
+    sampler_run(tmp_path, 12, 5, 72.0, monitor_gate_in=1.4)
+    record = ["--frames", "12", "--signal-bin", "5"]
+    both = run_post("sampler_post.py", tmp_path, *record)
+    sampled = run_post("sampler_post.py", tmp_path, *record, "--switches", "Xswp")
+    print(both.stdout, sampled.stdout)
+    assert figure(both.stdout, "stress_max_v") == pytest.approx(1.4)
+    assert figure(sampled.stdout, "stress_max_v") == pytest.approx(1.25)
+    assert run_post("sampler_post.py", tmp_path, *record, "--switches", "Xswq").returncode != 0
+
+
+def test_sampler_post_fails_on_a_record_of_another_length(tmp_path):
+    sampler_run(tmp_path, 16, 7, 70.0)
+    assert run_post("sampler_post.py", tmp_path).returncode != 0
+    assert run_post("sampler_post.py", tmp_path, "--frames", "32", "--signal-bin", "15").returncode != 0
+
+
+def test_sampler_post_fails_on_a_missing_or_garbled_record(tmp_path):
+    sampler_run(tmp_path, 16, 7, 70.0)
+    arguments = ["--frames", "16", "--signal-bin", "7"]
+    (tmp_path / "held.txt").write_text("held_p held_n track_cm\n0.5 0.6\n0.5 0.6 0.55\n")
+    assert run_post("sampler_post.py", tmp_path, *arguments).returncode != 0
+    (tmp_path / "held.txt").unlink()
+    result = run_post("sampler_post.py", tmp_path, *arguments)
+    assert result.returncode != 0
+    assert "sfdr_dbc" not in result.stdout
+
+
+@pytest.mark.parametrize("frames, signal_bin, expected", [(64, 31, [2, 29, 4, 27]), (12, 5, [2, 3, 4, 1]),
+                                                         (16, 7, [2, 5, 4, 3])])
+def test_sampler_harmonics_fold_into_bins_of_their_own(frames, signal_bin, expected):
+    assert sampler_post.harmonic_bins(frames, signal_bin) == expected
+
+
+@pytest.mark.parametrize("frames, signal_bin", [(8, 3), (16, 8), (9, 4)])
+def test_sampler_rejects_a_record_whose_harmonics_share_a_bin(frames, signal_bin):
+    with pytest.raises(sampler_post.measure.MeasurementError):
+        sampler_post.harmonic_bins(frames, signal_bin)
+
+
+def synthetic_testmode(edges, deck_edge, drop_edge=None):
+    """Controller outputs of one testmode deck's frame plan for a converter with the given transitions."""
+    frames = stimulus.testmode_frames(deck_edge)
     cycles = 12 * len(frames) + 1
     time = np.arange(0, START + (cycles + 0.5) * PERIOD, 25e-12)
     since = (time - PERIOD / 2) % PERIOD
@@ -168,7 +238,8 @@ EDGES = {("normal", 512): 0.3, ("test", 512): -0.2, ("normal", 768): CENTRE + 0.
 
 
 def test_testmode_transitions_of_a_known_converter():
-    found = testmode_post.transitions(synthetic_testmode(EDGES), VDD / 2)
+    found = testmode_post.transitions(synthetic_testmode(EDGES, 512), VDD / 2, 512)
+    found.update(testmode_post.transitions(synthetic_testmode(EDGES, 768), VDD / 2, 768))
     print("transitions:", found)
     assert found[("normal", 512)] == pytest.approx(0.25, abs=1e-6)
     assert found[("test", 512)] == pytest.approx(-0.25, abs=1e-6)
@@ -178,15 +249,21 @@ def test_testmode_transitions_of_a_known_converter():
 
 def test_testmode_swapped_modes_read_in_both_orders():
     swapped = {("normal", 512): -0.2, ("test", 512): 0.3, ("normal", 768): CENTRE - 0.4, ("test", 768): CENTRE + 0.3}
-    found = testmode_post.transitions(synthetic_testmode(swapped), VDD / 2)
+    found = testmode_post.transitions(synthetic_testmode(swapped, 512), VDD / 2, 512)
+    found.update(testmode_post.transitions(synthetic_testmode(swapped, 768), VDD / 2, 768))
     assert found[("test", 512)] - found[("normal", 512)] == pytest.approx(0.5, abs=1e-6)
     assert found[("test", 768)] - found[("normal", 768)] == pytest.approx(0.5, abs=1e-3)
 
 
+def test_testmode_deck_of_one_edge_is_refused_for_the_other():
+    with pytest.raises(testmode_post.measure.MeasurementError):
+        testmode_post.transitions(synthetic_testmode(EDGES, 768), VDD / 2, 512)
+
+
 def test_testmode_fails_on_a_lost_clock_edge_or_a_short_record():
     with pytest.raises(testmode_post.measure.MeasurementError):
-        testmode_post.transitions(synthetic_testmode(EDGES, drop_edge=200), VDD / 2)
-    table = synthetic_testmode(EDGES)
-    keep = table["time"] < START + 300 * PERIOD
+        testmode_post.transitions(synthetic_testmode(EDGES, 512, drop_edge=100), VDD / 2, 512)
+    table = synthetic_testmode(EDGES, 512)
+    keep = table["time"] < START + 150 * PERIOD
     with pytest.raises(testmode_post.measure.MeasurementError):
-        testmode_post.transitions({name: wave[keep] for name, wave in table.items()}, VDD / 2)
+        testmode_post.transitions({name: wave[keep] for name, wave in table.items()}, VDD / 2, 512)

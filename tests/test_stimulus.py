@@ -7,23 +7,27 @@ from benches import stimulus
 
 
 def test_decks_hold_the_generated_frames():
-    for deck, block in ((stimulus.CONVERT_DECK, stimulus.convert_block()),
-                        (stimulus.TESTMODE_DECK, stimulus.testmode_block())):
+    assert len(stimulus.decks()) == 3
+    for deck, block in stimulus.decks():
         text = deck.read_text()
         print("checking", deck.name)
         assert stimulus.replace_block(text, block) == text, f"run benches/stimulus.py to update {deck.name}"
 
 
-def test_testmode_deck_inputs_follow_the_frame_plan():
-    levels = stimulus.deck_inputs(stimulus.TESTMODE_DECK)
-    plan = [level for _, _, level in stimulus.testmode_frames()]
+@pytest.mark.parametrize("edge", [512, 768])
+def test_testmode_deck_inputs_follow_the_frame_plan(edge):
+    levels = stimulus.deck_inputs(stimulus.TESTMODE_DECKS[edge])
+    plan = [level for _, _, level in stimulus.testmode_frames(edge)]
     assert levels == pytest.approx(plan, abs=1e-3)
 
 
-def test_sweeps_resolve_both_transitions():
-    frames = stimulus.testmode_frames()
-    sweeps = stimulus.sweeps()
+@pytest.mark.parametrize("deck_edge", [512, 768])
+def test_sweeps_resolve_both_transitions(deck_edge):
+    frames = stimulus.testmode_frames(deck_edge)
+    sweeps = stimulus.sweeps(deck_edge)
     assert sum(count for _, count, _, _ in sweeps) == len(frames)
+    assert {edge for _, _, _, edge in sweeps} == {deck_edge}
+    assert [mode for _, _, mode, _ in sweeps] == ["normal", "test"]
     for first, count, mode, edge in sweeps:
         levels = np.array([frames[index][2] for index in range(first, first + count)])
         codes = {frames[index][1] for index in range(first, first + count)}
@@ -55,10 +59,16 @@ def test_the_768_sweep_widens_with_the_spread_of_gains(monkeypatch):
     assert len(levels) == 11
 
 
-def test_testmode_record_holds_every_frame_and_the_next_cycle_0():
-    text = stimulus.TESTMODE_DECK.read_text()
-    frames = len(stimulus.testmode_frames())
+@pytest.mark.parametrize("edge", [512, 768])
+def test_testmode_record_holds_every_frame_and_the_next_cycle_0(edge):
+    text = stimulus.TESTMODE_DECKS[edge].read_text()
+    frames = len(stimulus.testmode_frames(edge))
     assert f".param tstop={{t0+{12 * frames + 1}*tclk}}" in text
+
+
+def test_testmode_has_no_sweep_for_another_edge():
+    with pytest.raises(ValueError):
+        stimulus.testmode_frames(640)
 
 
 def test_a_deck_without_one_block_is_refused(tmp_path):

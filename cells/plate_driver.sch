@@ -22,14 +22,15 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
 T {half the PMOS width for equal edges} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one finger each in the last stage, so the drawn unit extracts to four devices like this schematic and the lane runs stay short} 360 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 0 {name=l9 lab=VREF}
 C {lab_pin.sym} 280 -150 0 0 {name=l10 lab=MID}
 C {lab_pin.sym} 320 -120 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 320 -150 0 0 {name=l12 lab=VREF}
 T {pull-up to VREF, only 0.9 V of drive at 1.08 V, so 2.7 times the NMOS} 360 -170 0 0 0.2 0.2 {}
 T {own well at VREF to avoid body effect} 360 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=MID}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=VSS}

@@ -4,8 +4,8 @@
 set sizes {
     M1 {nmos 0.75 0.13 1}
     M2 {pmos 1.5 0.13 1}
-    M3 {nmos 1.5 0.13 2}
-    M4 {pmos 2.0 0.13 4}
+    M3 {nmos 3.0 0.13 1}
+    M4 {pmos 8.0 0.13 1}
 }
 
 # Nets of each device: even stripes, gate, odd stripes

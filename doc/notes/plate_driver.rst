@@ -21,8 +21,8 @@ Device       Type     W / L (um), fingers    Function
 ============ ======== ====================== ==========================================
 M2           pmos     1.5 / 0.13             first inverter, pull-up from VDD
 M1           nmos     0.75 / 0.13            first inverter, pull-down
-M4           pmos     8 / 0.13, 4            last stage, pull-up to VREF
-M3           nmos     3 / 0.13, 2            last stage, pull-down to VSS
+M4           pmos     8 / 0.13, 1            last stage, pull-up to VREF
+M3           nmos     3 / 0.13, 1            last stage, pull-down to VSS
 ============ ======== ====================== ==========================================
 
 Layout
@@ -30,11 +30,13 @@ Layout
 
 ``layout/plate_driver.tcl`` draws the unit on the kit's device generators in two rows that share a VSS rail across the middle of the cell. The first inverter is drawn upright above it with VDD on the top edge, and the last stage is mirrored below it with VREF on the bottom edge. Each row has the comparator's arrangement of a lower track, the NMOS, a gate track, the PMOS and an upper track. MID rises on Metal3 from the first inverter's tracks to the last stage's gates, and OUT joins the drains of M3 and M4 on a second Metal3 riser. IN is labelled on Metal2 at the left and OUT on Metal2 at the right.
 
-The cell is 3.80 um by 13.61 um (51.7 um2). Every rail and both N-wells run across the whole width, so units abut in a row with their rails and wells joined, and a mirrored row can share the VREF edge. A row of three abutted units with a mirrored row below passes the kit's DRC. The two N-wells are more than 1.8 um apart (NW.b1) because the NMOS rows lie between them. The substrate ties under the VSS rail put every N+ area within 2.3 um of a tie (LU.b, 20 um). The wiring adds 6.6 fF (plate_driver.wiring_fF).
+The cell is 3.80 um by 21.11 um (80.2 um2). Every rail and both N-wells run across the whole width, so units abut in a row with their rails and wells joined, and a mirrored row can share the VREF edge. A row of three abutted units with a mirrored row below passes the kit's DRC. The two N-wells are more than 1.8 um apart (NW.b1) because the NMOS rows lie between them. The substrate ties under the VSS rail put every N+ area within 2.3 um of a tie (LU.b, 20 um). The wiring adds 6.6 fF (plate_driver.wiring_fF).
 
 The extracted unit, in small signal at 100 MHz, loads IN with 2.7 to 2.9 fF over the three corners and both input levels. OUT has 9.3 to 9.4 fF with OUT low and 10.4 fF with OUT high, of which 3.2 fF is wiring. The schematic's pre-layout estimates give 3.4 fF and 6.8 to 8.8 fF. The 256 group's eight units thus add about 80 fF to its line, beside the 30 fF of the line estimate in adc_core.
 
 Failures met while drawing the unit:
+
+- The first drawing gave M4 four fingers and M3 two, so each extracted unit held eight devices and the lane's forty units 320. A four-frame convert run at tt_1p20V_27C took 244 s of CPU with those units and 176 s with their fingers merged into four devices, because the lane's run time follows its device count. The last stage is now drawn with one finger each, which makes the cell 7.5 um taller, and the extracted unit holds the schematic's four devices. Its settling at ss_1p08V_m20C moved from 0.613 ns to 0.614 ns.
 
 - A planted fault that labelled the last stage's rail VDD instead of VREF passed LVS. The match is made on the wiring, and a second rail labelled VDD is a separate net in the same place as VREF. The planted fault was changed to a wiring slip, the OUT riser left off the PMOS drains' track, which LVS refuses.
 

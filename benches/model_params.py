@@ -18,6 +18,7 @@ from guibisar.measure import MeasurementError  # noqa: E402
 from guibisar.waves import read_table  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
+ARRAY_CAPACITANCE = ROOT / "benches" / "cdac_caps.sp"
 CORE = ROOT / "spice" / "adc_core.spice"
 CM = 0.55
 SIDES = ("p", "n")
@@ -157,10 +158,10 @@ def main():
     corner = Corner()
     print(f"model_params: corner {corner.name}, seed {corner.seed}", flush=True)
 
-    # count the switched capacitance of the array
-    coefficients = fit.cmim_coefficients(corner.header.read_text())
-    groups = fit.array_groups(corner.netlist.read_text())
-    group_capacitance = fit.switched_capacitance(groups, coefficients, corner.temp)
+    # measure the capacitance from the top plate to each group's line
+    output = simulate(corner, ARRAY_CAPACITANCE, with_core=False)
+    names = [f"top_fF_b{group}" for group in range(fit.GROUPS)]
+    group_capacitance = fit.group_capacitance(fit.read_figures(output, names))
 
     # walk the arrays, then place the decisions' common modes
     array, sampled = run_array(corner, group_capacitance)

@@ -1,9 +1,6 @@
 """Parameters of the behavioural model from block simulations."""
 
-import ast
 import math
-import operator
-import pathlib
 import re
 
 import numpy as np
@@ -16,10 +13,6 @@ SIGNAL_TERMS = 4
 SLOPE_TERMS = 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
-              ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
-
 
 # Simulator output
 
@@ -44,162 +37,22 @@ def read_figures(text, names):
     return values
 
 
-# Capacitors of the kit and the netlist
+# Array capacitance
 
-def evaluate(expression):
-    """Value of a numeric SPICE expression of numbers, + - * / and parentheses."""
-    text = expression.strip().strip("'{}").replace("^", "**")
-    try:
-        tree = ast.parse(text, mode="eval")
-    except SyntaxError as error:
-        raise MeasurementError(f"cannot read the expression {expression}") from error
+def group_capacitance(figures):
+    """Capacitance from the top plate to each group's line, groups 0 to 8, in farads.
 
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.operand))
-        raise MeasurementError(f"the expression {expression} is not a plain number")
-
-    return walk(tree)
-
-
-def _library_section(path, section):
-    """Lines of one .LIB section of a model file."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    inside = None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".lib" and words[1].lower() == section.lower():
-            inside = []
-            continue
-        if inside is not None:
-            if words and words[0].lower() == ".endl":
-                return inside
-            inside.append(line)
-    raise MeasurementError(f"{path} has no section {section}")
-
-
-def _param(lines, name):
-    """Expression of a .param NAME = EXPRESSION line."""
-    pattern = re.compile(rf"^\s*\.param\s+{name}\s*=\s*(.+?)\s*$", re.IGNORECASE)
-    for line in lines:
-        match = pattern.match(line)
-        if match:
-            return match.group(1)
-    raise MeasurementError(f"no .param {name}")
-
-
-def cmim_coefficients(header_text):
-    """Area and perimeter capacitance of cap_cmim, its temperature terms and length scale, for the
-    capacitor corner that a SPICE header selects."""
-    corner = None
-    for line in header_text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].lower() == ".lib" and words[1].lower().endswith("cornercap.lib"):
-            corner = (pathlib.Path(words[1]), words[2])
-    if corner is None:
-        raise MeasurementError("the header selects no capacitor corner")
-    path, section = corner
-    lines = _library_section(path, section)
-    area = evaluate(_param(lines, "cap_carea"))
-    includes = [line.split()[1] for line in lines if line.split()[:1] == [".include"]]
-    if len(includes) != 1:
-        raise MeasurementError(f"{path} section {section} includes {len(includes)} files, expected one")
-    models = (path.parent / includes[0].strip("'\"")).read_text()
-
-    model = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", models, re.IGNORECASE)
-    if model is None:
-        raise MeasurementError(f"{includes[0]} has no cmim_core model")
-    fields = dict(re.findall(r"(\w+)\s*=\s*([^\s)]+)", model.group(1)))
-    fields = {key.upper(): value for key, value in fields.items()}
-    if fields.get("CJ", "").lower() != "cap_carea":
-        raise MeasurementError("cmim_core does not take its area term from cap_carea")
-    subcircuit = re.search(r"\.subckt\s+cap_cmim\b(.*?)\.ends", models, re.IGNORECASE | re.DOTALL)
-    if subcircuit is None:
-        raise MeasurementError(f"{includes[0]} has no cap_cmim subcircuit")
-    scale = evaluate(_param(subcircuit.group(1).splitlines(), "sf"))
-    return {"area_f_per_um2": area, "perimeter_f_per_um": evaluate(fields["CJSW"]),
-            "tc1": evaluate(fields.get("TC1", "0")), "tc2": evaluate(fields.get("TC2", "0")),
-            "tnom_c": evaluate(fields.get("TNOM", "27")), "scale_m": scale}
-
-
-def cmim_capacitance(width_m, length_m, coefficients, temp_c):
-    """Capacitance of one cap_cmim, as the kit's model computes it."""
-    width = width_m / coefficients["scale_m"]
-    length = length_m / coefficients["scale_m"]
-    if width <= 0 or length <= 0:
-        raise MeasurementError("a capacitor has no area")
-    nominal = (coefficients["area_f_per_um2"] * width * length
-               + coefficients["perimeter_f_per_um"] * 2 * (width + length))
-    rise = temp_c - coefficients["tnom_c"]
-    return nominal * (1 + coefficients["tc1"] * rise + coefficients["tc2"] * rise**2)
-
-
-def _joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def array_groups(netlist_text, subcircuit="cdac"):
-    """Width and length of every cap_cmim from the top plate to each bottom-plate port, by port.
-
-    Ports after the top plate are the groups from 8 down to 0, the dummy and VSS. Any other
-    element in the array is refused, because it would not be counted.
+    figures holds top_fF_b0 to top_fF_b8, the array's own capacitance deck's reading of each line.
     """
-    lines = _joined_lines(netlist_text)
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit:
-            start = index
-            break
-    if start is None:
-        raise MeasurementError(f"no subcircuit {subcircuit} in the netlist")
-    ports = [word.upper() for word in lines[start].split()[2:] if "=" not in word]
-    if len(ports) != GROUPS + 3:
-        raise MeasurementError(f"{subcircuit} has {len(ports)} ports, expected {GROUPS + 3}")
-    top = ports[0]
-    groups = {port: [] for port in ports[1:-1]}
-    for line in lines[start + 1:]:
-        words = line.split()
-        if words[0].lower().startswith(".ends"):
-            break
-        settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        nodes = [word.upper() for word in words[1:] if "=" not in word]
-        if not words[0].upper().startswith("X") or len(nodes) != 3 or nodes[2].lower() != "cap_cmim":
-            raise MeasurementError(f"{subcircuit} holds an element other than cap_cmim: {line}")
-        if nodes[0] != top or nodes[1] not in groups:
-            raise MeasurementError(f"{subcircuit}: {words[0]} does not join the top plate to a port")
-        copies = int(round(evaluate(settings.get("m", "1"))))
-        for _ in range(copies):
-            groups[nodes[1]].append((evaluate(settings["w"]), evaluate(settings["l"])))
-    else:
-        raise MeasurementError(f"{subcircuit} has no .ends")
-    return [groups[port] for port in ports[1:-1]]
-
-
-def switched_capacitance(groups, coefficients, temp_c):
-    """Capacitance of each group from 0 to 8 (the dummy is left out)."""
-    if len(groups) != GROUPS + 1:
-        raise MeasurementError(f"expected {GROUPS} groups and a dummy, got {len(groups)}")
-    by_group = [sum(cmim_capacitance(width, length, coefficients, temp_c) for width, length in group)
-                for group in groups[:GROUPS]]
-    if min(by_group) <= 0:
-        raise MeasurementError("a group has no capacitor")
-    return list(reversed(by_group))
+    values = []
+    for group in range(GROUPS):
+        name = f"top_fF_b{group}"
+        if name not in figures:
+            raise MeasurementError(f"no capacitance {name}")
+        if not figures[name] > 0:
+            raise MeasurementError(f"{name} is not positive: {figures[name]}")
+        values.append(figures[name] * 1e-15)
+    return values
 
 
 # Array

@@ -50,66 +50,26 @@ def test_failed_measures_and_errors_are_found():
     assert decks.simulation_errors("No. of Data Rows : 65\nx = 1.0\n") == []
 
 
-# Capacitors
+# Array capacitance
 
-def kit_files(tmp_path, area="0.9*1.5E-15"):
-    (tmp_path / "capacitors_mod.lib").write_text(
-        ".model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)\n"
-        ".subckt cap_cmim PLUS MINUS\n.param l=7u\n.param w=7u\n.param sf=1E-6\n"
-        "R1 PLUS 1 r=55m\nC1 1 MINUS cmim_core l=l/sf w=w/sf scale=1\n.ends cap_cmim\n")
-    (tmp_path / "cornerCAP.lib").write_text(
-        ".LIB cap_typ\n.param cap_carea = 1.5E-15\n.include capacitors_mod.lib\n.ENDL cap_typ\n"
-        f".LIB cap_bcs\n.param cap_carea = {area}\n.include capacitors_mod.lib\n.ENDL cap_bcs\n")
-    return tmp_path / "cornerCAP.lib"
+def test_group_capacitance_is_read_in_group_order():
+    figures = {f"top_fF_b{group}": 2.4 * 2**group for group in range(9)}
+    figures["top_fF_bd"] = 2.4
+    values = fit.group_capacitance(figures)
+    print("groups in fF:", [round(value * 1e15, 3) for value in values])
+    assert values == pytest.approx([2.4e-15 * 2**group for group in range(9)], rel=1e-12)
+    assert values[8] > values[0]
 
 
-def test_unit_capacitor_follows_the_kit_model(tmp_path):
-    corner = kit_files(tmp_path)
-    coefficients = fit.cmim_coefficients(f"* tt\n.lib {corner} cap_typ\n.temp 27\n")
-    unit = fit.cmim_capacitance(1.145e-6, 1.145e-6, coefficients, 27.0)
-    print(f"unit capacitor: {unit * 1e15:.5f} fF")
-    assert unit == pytest.approx(UNIT_F, rel=1e-9)
-
-    # best-case corner and temperature terms
-    coefficients = fit.cmim_coefficients(f".lib {corner} cap_bcs\n")
-    hot = fit.cmim_capacitance(1.145e-6, 1.145e-6, coefficients, 85.0)
-    expected = (0.9 * 1.5e-15 * 1.145**2 + 40e-18 * 4 * 1.145) * (1 + 3.6e-6 * 58 + 2e-9 * 58**2)
-    assert hot == pytest.approx(expected, rel=1e-9)
-
-
-def test_a_header_without_capacitor_corner_or_a_bad_expression_raises(tmp_path):
+@pytest.mark.parametrize("broken", [{"top_fF_b3": 0.0}, {"top_fF_b8": -600.0}, {"top_fF_b0": float("nan")}])
+def test_group_capacitance_refuses_a_missing_or_non_positive_line(broken):
+    figures = {f"top_fF_b{group}": 2.4 * 2**group for group in range(9)}
+    figures.update(broken)
     with pytest.raises(MeasurementError):
-        fit.cmim_coefficients(".temp 27\n")
-    corner = kit_files(tmp_path, area="cap_nominal*0.9")
+        fit.group_capacitance(figures)
+    del figures[next(iter(broken))]
     with pytest.raises(MeasurementError):
-        fit.cmim_coefficients(f".lib {corner} cap_bcs\n")
-
-
-def array_netlist(counts=UNIT_COUNTS, extra=""):
-    ports = ["TOP"] + [f"B{group}" for group in range(8, -1, -1)] + ["BD", "VSS"]
-    lines = [".subckt cdac " + " ".join(ports)]
-    number = 0
-    for port, count in [(f"B{group}", counts[group]) for group in range(8, -1, -1)] + [("BD", 1)]:
-        for _ in range(count):
-            lines.append(f"XC{number} TOP {port} cap_cmim w=1.145e-6 l=1.145e-6 m=1")
-            number += 1
-    return "\n".join(lines + [extra, ".ends"]) + "\n"
-
-
-def test_array_groups_give_binary_capacitance(tmp_path):
-    coefficients = fit.cmim_coefficients(f".lib {kit_files(tmp_path)} cap_typ\n")
-    groups = fit.array_groups("* cells\n" + array_netlist())
-    assert [len(group) for group in groups] == [256, 128, 64, 32, 16, 8, 4, 2, 1, 1]
-    capacitance = fit.switched_capacitance(groups, coefficients, 27.0)
-    print("groups in units:", [round(value / UNIT_F, 6) for value in capacitance])
-    assert capacitance == pytest.approx([count * UNIT_F for count in UNIT_COUNTS], rel=1e-9)
-
-
-@pytest.mark.parametrize("netlist", ["* no array\n", array_netlist(extra="R1 TOP B8 1k"),
-                                     array_netlist().replace("XC3 TOP B8", "XC3 B8 TOP")])
-def test_an_array_that_cannot_be_counted_raises(netlist):
-    with pytest.raises(MeasurementError):
-        fit.array_groups(netlist)
+        fit.group_capacitance(figures)
 
 
 # Array steps and common modes

@@ -13,9 +13,11 @@ Xswitch_n VINN TOPN SAMPLE VDD VSS bootstrap
 Xarray_p TOPP PLATEP8 PLATEP7 PLATEP6 PLATEP5 PLATEP4 PLATEP3 PLATEP2 PLATEP1 PLATEP0 VREFA VSS cdac
 Xarray_n TOPN PLATEN8 PLATEN7 PLATEN6 PLATEN5 PLATEN4 PLATEN3 PLATEN2 PLATEN1 PLATEN0 VREFA VSS cdac
 
-* top-plate wiring, estimated from a 90 um by 45 um array
-Ctop_p TOPP VSS 8f
-Ctop_n TOPN VSS 8f
+* top-plate wiring between leaves
+* The array's own sheet is extracted with it. About 25 um of 1 um Metal5 joins each sheet to its
+* switch above and to the comparator beside it, at about 0.1 fF/um with its fringe and vias.
+Ctop_p TOPP VSS 4f
+Ctop_n TOPN VSS 4f
 
 * plate drivers, positive side
 * The unit is repeated with its group down to 64 units, below which one unit is enough.
@@ -41,24 +43,27 @@ Xdriver_p1 DACP1 DRIVEP1 VDD VREFA VSS plate_driver
 Xdriver_p0 DACP0 DRIVEP0 VDD VREFA VSS plate_driver
 
 * plate lines, positive side
-Rline_p8 DRIVEP8 PLATEP8 10
-Cline_p8 PLATEP8 VSS 30f
-Rline_p7 DRIVEP7 PLATEP7 10
-Cline_p7 PLATEP7 VSS 18f
-Rline_p6 DRIVEP6 PLATEP6 10
-Cline_p6 PLATEP6 VSS 12f
-Rline_p5 DRIVEP5 PLATEP5 10
-Cline_p5 PLATEP5 VSS 8f
-Rline_p4 DRIVEP4 PLATEP4 10
-Cline_p4 PLATEP4 VSS 6f
-Rline_p3 DRIVEP3 PLATEP3 10
-Cline_p3 PLATEP3 VSS 5f
-Rline_p2 DRIVEP2 PLATEP2 10
-Cline_p2 PLATEP2 VSS 4f
-Rline_p1 DRIVEP1 PLATEP1 10
-Cline_p1 PLATEP1 VSS 4f
-Rline_p0 DRIVEP0 PLATEP0 10
-Cline_p0 PLATEP0 VSS 4f
+* Each line runs on Metal2 along its units' outputs in the row below the array and up to the
+* array's edge, at about 0.15 fF/um and 0.3 ohm/um: 40 um for the 256 group, 25 um for the 128,
+* 18 um for the 64 and 15 um for the others.
+Rline_p8 DRIVEP8 PLATEP8 12
+Cline_p8 PLATEP8 VSS 6f
+Rline_p7 DRIVEP7 PLATEP7 8
+Cline_p7 PLATEP7 VSS 4f
+Rline_p6 DRIVEP6 PLATEP6 6
+Cline_p6 PLATEP6 VSS 3f
+Rline_p5 DRIVEP5 PLATEP5 5
+Cline_p5 PLATEP5 VSS 2f
+Rline_p4 DRIVEP4 PLATEP4 5
+Cline_p4 PLATEP4 VSS 2f
+Rline_p3 DRIVEP3 PLATEP3 5
+Cline_p3 PLATEP3 VSS 2f
+Rline_p2 DRIVEP2 PLATEP2 5
+Cline_p2 PLATEP2 VSS 2f
+Rline_p1 DRIVEP1 PLATEP1 5
+Cline_p1 PLATEP1 VSS 2f
+Rline_p0 DRIVEP0 PLATEP0 5
+Cline_p0 PLATEP0 VSS 2f
 
 * plate drivers, negative side
 * The unit is repeated with its group down to 64 units, below which one unit is enough.
@@ -84,24 +89,27 @@ Xdriver_n1 DACN1 DRIVEN1 VDD VREFA VSS plate_driver
 Xdriver_n0 DACN0 DRIVEN0 VDD VREFA VSS plate_driver
 
 * plate lines, negative side
-Rline_n8 DRIVEN8 PLATEN8 10
-Cline_n8 PLATEN8 VSS 30f
-Rline_n7 DRIVEN7 PLATEN7 10
-Cline_n7 PLATEN7 VSS 18f
-Rline_n6 DRIVEN6 PLATEN6 10
-Cline_n6 PLATEN6 VSS 12f
-Rline_n5 DRIVEN5 PLATEN5 10
-Cline_n5 PLATEN5 VSS 8f
-Rline_n4 DRIVEN4 PLATEN4 10
-Cline_n4 PLATEN4 VSS 6f
-Rline_n3 DRIVEN3 PLATEN3 10
-Cline_n3 PLATEN3 VSS 5f
-Rline_n2 DRIVEN2 PLATEN2 10
-Cline_n2 PLATEN2 VSS 4f
-Rline_n1 DRIVEN1 PLATEN1 10
-Cline_n1 PLATEN1 VSS 4f
-Rline_n0 DRIVEN0 PLATEN0 10
-Cline_n0 PLATEN0 VSS 4f
+* Each line runs on Metal2 along its units' outputs in the row below the array and up to the
+* array's edge, at about 0.15 fF/um and 0.3 ohm/um: 40 um for the 256 group, 25 um for the 128,
+* 18 um for the 64 and 15 um for the others.
+Rline_n8 DRIVEN8 PLATEN8 12
+Cline_n8 PLATEN8 VSS 6f
+Rline_n7 DRIVEN7 PLATEN7 8
+Cline_n7 PLATEN7 VSS 4f
+Rline_n6 DRIVEN6 PLATEN6 6
+Cline_n6 PLATEN6 VSS 3f
+Rline_n5 DRIVEN5 PLATEN5 5
+Cline_n5 PLATEN5 VSS 2f
+Rline_n4 DRIVEN4 PLATEN4 5
+Cline_n4 PLATEN4 VSS 2f
+Rline_n3 DRIVEN3 PLATEN3 5
+Cline_n3 PLATEN3 VSS 2f
+Rline_n2 DRIVEN2 PLATEN2 5
+Cline_n2 PLATEN2 VSS 2f
+Rline_n1 DRIVEN1 PLATEN1 5
+Cline_n1 PLATEN1 VSS 2f
+Rline_n0 DRIVEN0 PLATEN0 5
+Cline_n0 PLATEN0 VSS 2f
 
 * reference distribution
 Rvref VREF VREFA 1

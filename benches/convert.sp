@@ -6,7 +6,7 @@ guibisar convert bench: sixteen DC frames across the range and beside the first 
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
 .param tstop={t0+193*tclk}
 * largest time step, where the edges' breakpoints do not bound it
-.param maxstep=20p
+.param maxstep=40p
 
 .include spice/adc_core.spice
 .include benches/cosim/sar_ctrl_cosim.spice

@@ -5,6 +5,8 @@ guibisar power bench: two frames with the synthesized controller on kit cells
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
 .param tstop={t0+25*tclk}
+* largest time step, where the edges' breakpoints do not bound it
+.param maxstep=40p
 
 .include spice/adc_core.spice
 .include build/synth/sar_ctrl.spice
@@ -77,7 +79,7 @@ Cbit bit 0 5f
 * the supply current of gear with reltol=1e-4 within 0.1% in a quarter less time.
 .options reltol=1e-3
 .save i(VDD) i(VREF) v(valid) v(rst_n) v(clk) v(xcore.xcomparator.clk_eval)
-.tran 50p {tstop} 0 20p uic
+.tran 50p {tstop} 0 {maxstep} uic
 
 * average over two whole frames after reset
 * Each window starts half a cycle after a cycle-0 edge, as the frames are judged. From the

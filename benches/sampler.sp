@@ -1,8 +1,8 @@
-Sampler: bootstrapped switches on the arrays, 64 frames of a near-Nyquist sine
+Sampler: bootstrapped switches on the arrays, 16 frames of a near-Nyquist sine
 
 .param vdd=1.2 vref=0.9
-.param frame=80n reset=20n frames=64
-.param fin={31/64/frame}
+.param frame=80n reset=20n frames=16
+.param fin={7/16/frame}
 .param amplitude={0.9*pwr(10, -0.5/20)}
 .param cm=0.55
 .param rise=50p

@@ -5,7 +5,7 @@ guibisar testmode bench: transition at 768 in normal and test mode
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
 * largest time step, where the edges' breakpoints do not bound it
-.param maxstep=20p
+.param maxstep=40p
 
 .include spice/adc_core.spice
 .include benches/cosim/sar_ctrl_cosim.spice

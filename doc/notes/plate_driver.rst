@@ -43,34 +43,21 @@ Failures met while drawing the unit:
 Testbench
 ---------
 
-``benches/plate_settling.sp`` runs eight extracted units in parallel from one sg13g2_buf_2, as at the controller's outputs, through adc_core's line estimate (10 ohm, 30 fF) onto B8 of one cdac (the schematic, through the configuration's include). Every other group is held at VREF by its own units, as many as adc_core gives it, with its own line estimate, and the dummy unit is on VREFA. VREF comes from a 0.9 V source through 5 ohm and adc_core's 1 ohm onto VREFA, with the vref_decap cell there. TOP carries 30 fF to VSS for the switch and comparator, and 1 Gohm to 0.55 V sets its operating point.
+``benches/plate_settling.sp`` runs eight extracted units in parallel from one sg13g2_buf_2, as at the controller's outputs, through adc_core's line estimate (10 ohm, 30 fF) onto B8 of the drawn cdac, which the configuration lists as a second cell so that the units drive its extracted lines. Every other group is held at VREF by its own units, as many as adc_core gives it, with its own line estimate, and the dummy unit is on VREFA. VREF comes from a 0.9 V source through 5 ohm and adc_core's 1 ohm onto VREFA, with the vref_decap cell there. TOP carries 30 fF to VSS for the switch and comparator, and 1 Gohm to 0.55 V sets its operating point.
 
 The buffer's input rises at 1 ns and falls 6 ns later. Each step is timed from the 50% crossing of the units' input to the last time TOP is more than 0.44 mV (a quarter LSB) from its value 5.5 ns after that crossing. The bench prints ``settle_rise_ns``, ``settle_fall_ns`` and the larger of the two as ``settle_ns``, which the row plate_settling holds to 1.2 ns. It also prints the step at TOP (``step_mv``) and the dip of VREFA during the rising step (``vref_dip_mv``).
 
 Results
 -------
 
-From ``signoff run signoff/plate_driver.toml``, extracted units:
+From ``signoff run signoff/plate_driver.toml``, with the extracted units and the extracted array:
 
 ================ ========= ========= ========= ======== ============ ==========
 Corner           Rise (ns) Fall (ns) Row (ns)  Step     VREFA dip    CPU
 ================ ========= ========= ========= ======== ============ ==========
-tt_1p20V_27C     0.504     0.481     0.504     438 mV   4.0 mV       3.3 s
-ss_1p08V_m20C    0.606     0.613     0.613     439 mV   3.0 mV       3.1 s
-ff_1p32V_85C     0.445     0.394     0.445     438 mV   5.0 mV       2.8 s
+tt_1p20V_27C     0.759     0.722     0.759     428 mV   8.4 mV       1.2 s
+ss_1p08V_m20C    0.932     0.910     0.932     429 mV   6.4 mV       2.1 s
+ff_1p32V_85C     0.649     0.598     0.649     426 mV   10.7 mV      2.1 s
 ================ ========= ========= ========= ======== ============ ==========
 
-The drawn array is expected to be about 25% larger than the schematic's, because its TopMetal1 sheet adds about 0.5 fF to each unit. A run outside CI at ss_1p08V_m20C added a quarter of each group from B8 to B2 as more cap_cmim units between TOP and the group's line, and varied the units on B8:
-
-============ ===========
-Units on B8  Settling
-============ ===========
-8            0.667 ns
-6            0.667 ns
-5            0.689 ns
-4            0.765 ns
-3            0.905 ns
-2            1.199 ns
-============ ===========
-
-With the larger array, eight units settle in 0.67 ns, and three would still meet 1.2 ns. Beyond about five units the settling no longer improves, because the line and the reference set it rather than the units.
+The drawn array's B8 line carries about 1.15 pF, twice its 0.61 pF to TOP, because the Metal4 plane that shields the lines from TOP adds about 0.9 fF to VSS at every unit. Against the schematic's array the same bench gave 0.613 ns at ss_1p08V_m20C. Before the array was drawn, a run outside CI at ss_1p08V_m20C added a quarter of each group from B8 to B2 as more cap_cmim units and varied the units on B8: eight units settled in 0.667 ns, five in 0.689 ns, three in 0.905 ns and two in 1.199 ns, because beyond about five units the line and the reference set the settling rather than the units. Eight units are kept for the 256 group, which leaves 0.27 ns of the 1.2 ns at ss_1p08V_m20C with the drawn array.

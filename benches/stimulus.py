@@ -14,11 +14,17 @@ TESTMODE_DECKS = {512: ROOT / "benches" / "testmode.sp", 768: ROOT / "benches" /
 BEGIN = "* input frames, written by benches/stimulus.py"
 END = "* end of input frames"
 
-# fitted codes per LSB of the convert runs with the extracted comparator: ss, nominal, tt, ff
-GAINS = (1.0222, 1.0245, 1.0246, 1.0267)
-NOMINAL_GAIN = 1.0245
+# fitted codes per LSB of the convert runs of the extracted core: ss at 200 MHz, ss, tt, ff
+# The nominal gain lies midway between the extremes, so that the probes straddle their
+# transitions by the same margin at both.
+GAINS = (1.0402, 1.0411, 1.0437, 1.0479)
+NOMINAL_GAIN = 1.0440
 TRANSITIONS = (768, 256, 896, 128, 640, 384)
 PROBE_CODES = 2.5
+# The outer transitions lie 384 LSB from the centre, where the spread of gains between the
+# corners moves them by 1.5 codes, so their probes stand 3 codes off.
+OUTER_PROBE_CODES = 3.0
+OUTER_TRANSITIONS = (128, 896)
 END_INPUTS = (482.0, 460.0)
 SEARCH_LSB = 0.3
 MSB_SWEEP = tuple(0.25 * step - 0.875 for step in range(8))
@@ -48,8 +54,9 @@ def clear_of_edges(target, window=SEARCH_LSB):
 def convert_frames():
     """Sixteen (input in LSB, purpose) pairs in frame order, swinging sign every frame.
 
-    Each probe sits at the centre of the code 2.5 codes from a transition at
-    the nominal gain, moved by up to 0.3 LSB away from every gain's code edges.
+    Each probe sits at the centre of the code 2.5 codes (3 at 128 and 896) from a
+    transition at the nominal gain, moved by up to 0.3 LSB away from every gain's
+    code edges.
     """
     high, low = [], []
     for end in END_INPUTS:
@@ -57,7 +64,8 @@ def convert_frames():
         low.append((clear_of_edges(-end, 0.5), "end"))
     for code in TRANSITIONS:
         side = high if code > 512 else low
-        for offset, label in ((PROBE_CODES, "+"), (-PROBE_CODES, "-")):
+        distance = OUTER_PROBE_CODES if code in OUTER_TRANSITIONS else PROBE_CODES
+        for offset, label in ((distance, "+"), (-distance, "-")):
             target = (code - 512 + offset) / NOMINAL_GAIN
             side.append((clear_of_edges(target), f"{code} {label}"))
     return [frame for pair in zip(high, low) for frame in pair]

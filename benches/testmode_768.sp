@@ -27,40 +27,48 @@ VTMC tmc 0 0
 
 * input frames, written by benches/stimulus.py
 * frame, mode, TM_CODE, input in LSB
-*  0 normal    0  248.378
-*  1 normal    0  248.878
-*  2 normal    0  249.378
-*  3 normal    0  249.878
-*  4 normal    0  250.378
-*  5 normal    0  250.878
-*  6 normal    0  251.378
-*  7 test    768  248.378
-*  8 test    768  248.878
-*  9 test    768  249.378
-* 10 test    768  249.878
-* 11 test    768  250.378
-* 12 test    768  250.878
-* 13 test    768  251.378
-.param vd0={248.378*lsb}
-.param vd1={248.878*lsb}
-.param vd2={249.378*lsb}
-.param vd3={249.878*lsb}
-.param vd4={250.378*lsb}
-.param vd5={250.878*lsb}
-.param vd6={251.378*lsb}
-.param vd7={248.378*lsb}
-.param vd8={248.878*lsb}
-.param vd9={249.378*lsb}
-.param vd10={249.878*lsb}
-.param vd11={250.378*lsb}
-.param vd12={250.878*lsb}
-.param vd13={251.378*lsb}
-.param tstop={t0+169*tclk}
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2})
-VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} {vdd} {t0+90*tclk} {vdd} {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd})
-VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} {vdd} {t0+90*tclk} {vdd} {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd})
-VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} {vdd} {t0+90*tclk} {vdd} {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd})
+*  0 normal    0  243.211
+*  1 normal    0  243.711
+*  2 normal    0  244.211
+*  3 normal    0  244.711
+*  4 normal    0  245.211
+*  5 normal    0  245.711
+*  6 normal    0  246.211
+*  7 normal    0  246.711
+*  8 normal    0  247.211
+*  9 test    768  243.211
+* 10 test    768  243.711
+* 11 test    768  244.211
+* 12 test    768  244.711
+* 13 test    768  245.211
+* 14 test    768  245.711
+* 15 test    768  246.211
+* 16 test    768  246.711
+* 17 test    768  247.211
+.param vd0={243.211*lsb}
+.param vd1={243.711*lsb}
+.param vd2={244.211*lsb}
+.param vd3={244.711*lsb}
+.param vd4={245.211*lsb}
+.param vd5={245.711*lsb}
+.param vd6={246.211*lsb}
+.param vd7={246.711*lsb}
+.param vd8={247.211*lsb}
+.param vd9={243.211*lsb}
+.param vd10={243.711*lsb}
+.param vd11={244.211*lsb}
+.param vd12={244.711*lsb}
+.param vd13={245.211*lsb}
+.param vd14={245.711*lsb}
+.param vd15={246.211*lsb}
+.param vd16={246.711*lsb}
+.param vd17={247.211*lsb}
+.param tstop={t0+217*tclk}
+VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2} {t0+186*tclk} {vcm+vd15/2} {t0+186*tclk+100p} {vcm+vd16/2} {t0+198*tclk} {vcm+vd16/2} {t0+198*tclk+100p} {vcm+vd17/2})
+VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2} {t0+186*tclk} {vcm-vd15/2} {t0+186*tclk+100p} {vcm-vd16/2} {t0+198*tclk} {vcm-vd16/2} {t0+198*tclk+100p} {vcm-vd17/2})
+VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
+VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
+VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
 * end of input frames
 
 Xcontroller clk rst_n tm tmc9 tmc8 tmc tmc tmc tmc tmc tmc tmc tmc q

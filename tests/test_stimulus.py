@@ -88,7 +88,7 @@ def test_inputs_keep_clear_of_code_edges_at_every_gain():
     assert stimulus.edge_distance(100.0) < 0.5
     for level, _ in stimulus.convert_frames():
         assert stimulus.edge_distance(level) > 0.15
-    on_edge = 100 / stimulus.NOMINAL_GAIN
+    on_edge = 100 / stimulus.GAINS[0]
     moved = stimulus.clear_of_edges(on_edge)
     print("moved from a code edge:", on_edge, moved)
     assert stimulus.edge_distance(on_edge) < 0.01

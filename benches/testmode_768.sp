@@ -5,7 +5,7 @@ guibisar testmode bench: transition at 768 in normal and test mode
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
 * largest time step, where the edges' breakpoints do not bound it
-.param maxstep=40p
+.param maxstep=80p
 
 .include spice/adc_core.spice
 .include benches/cosim/sar_ctrl_cosim.spice
@@ -81,8 +81,9 @@ Xcore inp inn vref clk sample cmp_en dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 * controller input load on Q
 Cq q 0 5f
 
-* XSPICE would cut trtol to 1 and double the time steps; 7 is the analog default.
-.options method=gear reltol=1e-4 xtrtol=7
+* XSPICE would cut trtol to 1 and double the time steps. Set it to 12, above the analog default
+* of 7, because a convert run at ss_1p08V_m20C gave the same codes and a residue within 10 uV.
+.options method=gear reltol=1e-4 xtrtol=12
 .save v(valid) v(bit) v(data9) v(data8) v(inp_source) v(inn_source) v(rst_n) v(clk) v(tm)
 .tran 50p {tstop} 0 {maxstep} uic
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. Each finding below names the failing case, its severity, the fix taken into the design, and the bench, row or run that covers it. R10 and R11 came from a second reading of the plan and were confirmed against the first transistor circuit. R12 to R20 came from a reading of the first transistor circuit, its benches and its CI run.
+The plan was reviewed before design work by working concrete cases through it by hand. Each finding below names the failing case, its severity, the fix taken into the design, and the bench, row or run that covers it. R10 and R11 came from a second reading of the plan and were confirmed against the first transistor circuit. R12 to R20 came from a reading of the first transistor circuit, its benches and its CI run. R21 to R27 came from a reading of the landed model, flow and drawn comparator, and of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,38 @@ The plan was reviewed before design work by working concrete cases through it by
      - a combination of the specification's ranges left untested
      - The crossings run ss at 1.08 V and 85 C beside ff at 1.08 V and 85 C and the two crossings of passives against transistors. Slow and cold is the CI corner ss_1p08V_m20C.
      - ``make crossings`` and its record in doc/crossings.rst.
+   * - R21
+     - The model's array steps were measured with the comparator held in reset, so its tail floated and the 256 group's coupling to the other plate read 1.63 mV on one side and 0.64 mV on the other, which left model_agreement at its limit.
+     - a binding row with no margin
+     - The array run clocks the comparator as in the lane, with EN high for the ten decisions, walks each side in a run of its own from the same start, and reads both plates just before each decision. The agreement bench sweeps the model 8 LSB about every input and prints the distance to the transistors' code (residue_lsb).
+     - cross8_p_mv and cross8_n_mv, printed by the model and agreement benches at every corner, and residue_lsb beside model_agreement.
+   * - R22
+     - The controller's comparator input is timed with a 1.3 ns comparator and a 0.4 ns delay cell, while the row allows 1.8 ns and the delay cell is slower at the slow corner, and only 150 MHz is timed.
+     - a path constrained on a figure the design does not meet
+     - Not built yet. It is taken by the power-down and clock-gating work, which changes the controller and its flow after the core is drawn.
+     - Not covered yet.
+   * - R23
+     - A pd register behind its own clock gate locks the lane in power-down, or toggles the gated group every cycle.
+     - a lane that cannot wake
+     - Not built yet. It is taken by the power-down and clock-gating work.
+     - Not covered yet.
+   * - R24
+     - A comparator gate on the raw pd pin cuts short a frame that the controller finishes and marks valid.
+     - a wrong valid code
+     - Not built yet. It is taken by the power-down and clock-gating work.
+     - Not covered yet.
+   * - R25
+     - A clock gate ahead of the registers that drive the plates and CMP_EN makes flow_setup negative.
+     - a locked row fails
+     - Not built yet. It is taken by the power-down and clock-gating work.
+     - Not covered yet.
+   * - R26
+     - The drawn array is larger than its schematic, so the gain moves and the convert probes, placed from the old gains, no longer straddle their transitions, while the bench still passes.
+     - plate settling fails and the probes go blind unseen
+     - The convert measurement refuses a run in which either probe of a pair lies less than one code beyond its transition on the best-fit line. The probes and the 768 sweep are placed from the gains of the extracted core, 1.040 to 1.048 codes per LSB, with the outer probes 3 codes off. The drivers are checked against the drawn array's extracted lines, and the array's own configuration prints its capacitance, its load to VSS, its attenuation and each group's share of the outer ring.
+     - The straddle check on every convert run and its known-answer test, which walks the gain until a pair is refused. cdac_step_error and plate_settling in their own configurations on the extracted array.
+   * - R27
+     - The landed CI run used 189 CPU minutes, and the drawn leaves' configurations and checks would add more, against 120 minutes on a 2-core machine.
+     - a landing refused on a smaller machine
+     - The CPU table is rebuilt from measured runs, every configuration counted. The testmode bench is split into one deck for each edge. The lane's sampler record is 16 frames and the switch's own configuration runs a 12-frame deck. The convert and testmode transients take an 80 ps largest step and the digital cells' trtol at 12, after a convert run at ss_1p08V_m20C gave the same sixteen codes as the 40 ps run and residues within 9.6 uV, and the 40 ps run at tt_1p20V_27C had given the same codes as the 20 ps run. The power run keeps 40 ps. The plate driver's last stage is drawn with one finger each, so its extracted unit holds four devices.
+     - The CPU table in the datasheet, and one ``make test`` pinned to two cores with its wall time recorded.

@@ -61,12 +61,12 @@ def main():
     # sweep the model about every input to show how far it lies from the transistors' code
     offsets = np.arange(-SWEEP_LSB, SWEEP_LSB + SWEEP_STEP_LSB / 2, SWEEP_STEP_LSB)
     print(f"agreement_bench: the model swept {SWEEP_LSB:g} LSB about each input in {SWEEP_STEP_LSB:g} LSB steps")
-    swept = (inputs_lsb[:, None] + offsets[None, :]).ravel()
+    swept = model.sweep_sequence(inputs_lsb, offsets)
     sweep_levels = work / "sweep_inputs.txt"
     sweep_levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in swept))
     codes = model.run(image, params_file, work, "sweep", swept.size,
                       {"mode": "dc", "inputs": sweep_levels}, noiseless=True)
-    residues = measure.code_residues(offsets, codes.reshape(FRAMES, offsets.size), transistor)
+    residues = measure.code_residues(offsets, codes[::2].reshape(FRAMES, offsets.size), transistor)
 
     with open(work / "agreement.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

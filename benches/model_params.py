@@ -154,6 +154,16 @@ def run_leakage(corner, array):
     return leakage
 
 
+def run_feedthrough(corner):
+    """Share of each input's move that reaches its held top plate."""
+    output = simulate(corner, "feedthrough.sp")
+    names = [f"{kind}_{side}_{when}" for side in SIDES for kind in ("in", "top") for when in ("before", "after")]
+    figures = fit.read_figures(output, names)
+    return {side: fit.feedthrough(figures[f"in_{side}_before"], figures[f"in_{side}_after"],
+                                  figures[f"top_{side}_before"], figures[f"top_{side}_after"])
+            for side in SIDES}
+
+
 def main():
     corner = Corner()
     print(f"model_params: corner {corner.name}, seed {corner.seed}", flush=True)
@@ -174,6 +184,8 @@ def main():
     # fit the sampler and the hold
     sampler, instants = run_sampler(corner)
     leakage = run_leakage(corner, array)
+    for side, share in run_feedthrough(corner).items():
+        array[side]["feedthrough"] = share
 
     params = {
         "corner": corner.name, "temp_c": corner.temp, "vdd": corner.vdd, "vref": corner.vref,
@@ -209,6 +221,7 @@ def main():
         figures[f"sampler_residue_{side}_uv"] = sampler[side]["residue_rms_v"] * 1e6
         figures[f"leak_above_{side}_per_s"] = leakage[side]["above_per_s"]
         figures[f"leak_below_{side}_per_s"] = leakage[side]["below_per_s"]
+        figures[f"feedthrough_{side}_ppm"] = array[side]["feedthrough"] * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

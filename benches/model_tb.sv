@@ -14,7 +14,8 @@ module model_tb;
   real        frequency;
   real        ramp_start;
   real        ramp_stop;
-  real        dc_levels [0:4095];
+  localparam int  MaxLevels = 16384;
+  real        dc_levels [0:MaxLevels-1];
   int         dc_count;
   int         frames;
   int         codes_written;
@@ -54,7 +55,9 @@ module model_tb;
       return amplitude * $sin(2.0 * Pi * frequency * seconds);
     if (mode == "ramp")
       return ramp_start + (ramp_stop - ramp_start) * seconds / (frames * Cycles * period * 1.0e-12);
-    frame = edges / (2 * Cycles);
+    // A DC frame's level arrives at cycle 6 of the frame before, halfway through its
+    // conversion, as in the transistor decks.
+    frame = (edges + Cycles) / (2 * Cycles);
     if (frame >= dc_count)
       frame = dc_count - 1;
     return dc_levels[frame];
@@ -100,6 +103,8 @@ module model_tb;
         $fatal(1, "model_tb: cannot open %s", inputs_path);
       dc_count = 0;
       while ($fscanf(handle, "%f\n", level) == 1) begin
+        if (dc_count == MaxLevels)
+          $fatal(1, "model_tb: more than %0d inputs in %s", MaxLevels, inputs_path);
         dc_levels[dc_count] = level;
         dc_count++;
       end
@@ -125,7 +130,7 @@ module model_tb;
   end
 
   // Move the input on every clock edge
-  // Edges count from the end of reset, so a DC frame's level holds from its cycle 0.
+  // Edges count from the end of reset, from cycle 0 of the first frame.
   initial edges = -1;
   always @(clk) begin
     real seconds;

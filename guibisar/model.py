@@ -56,6 +56,9 @@ def flatten(params):
             for group, value in enumerate(_list(array, "other_side_v", GROUPS)):
                 pairs[f"array.{side}.cross{group}"] = value if group == GROUPS - 1 else -value
             pairs[f"array.{side}.top_cap_f"] = _number(array["top_cap_f"], "top_cap_f")
+            pairs[f"array.{side}.feedthrough"] = _number(array["feedthrough"], "feedthrough")
+            if not 0 <= pairs[f"array.{side}.feedthrough"] < 1:
+                raise MeasurementError(f"feedthrough of side {side} lies outside 0 to 1")
             if pairs[f"array.{side}.top_cap_f"] <= 0:
                 raise MeasurementError(f"top-plate capacitance of side {side} is not positive")
             leakage = params["leakage"][side]
@@ -73,6 +76,25 @@ def flatten(params):
     except KeyError as error:
         raise MeasurementError(f"parameter {error} is missing") from error
     return pairs
+
+
+def sweep_sequence(inputs, offsets):
+    """DC frames that sweep each input by offsets, each swept frame followed by the next input.
+
+    A DC frame's conversion sees the next frame's input arrive halfway through, so each swept
+    frame is followed by the frame that follows it in the transistor run, and the last by
+    itself, as the transistor run's last level holds. The swept frames are the even ones.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if inputs.ndim != 1 or offsets.ndim != 1 or inputs.size == 0 or offsets.size == 0:
+        raise MeasurementError("a sweep needs a list of inputs and a list of offsets")
+    following = np.append(inputs[1:], inputs[-1])
+    frames = []
+    for value, after in zip(inputs, following):
+        for offset in offsets:
+            frames += [value + offset, after]
+    return np.array(frames)
 
 
 def write_params(params, path):

@@ -182,3 +182,26 @@ def leak_rate(current_a, top_minus_input_v, top_cap_f):
     if not math.isfinite(current_a):
         raise MeasurementError("the leakage current is not finite")
     return -current_a / (top_cap_f * top_minus_input_v)
+
+
+# Feedthrough
+
+FEEDTHROUGH_LIMIT = 0.05
+INPUT_SWING_MIN_V = 0.1
+
+
+def feedthrough(input_before, input_after, top_before, top_after):
+    """Share of an input's move that reaches its held top plate through the open switch.
+
+    A plate that moves against its input, or by more than FEEDTHROUGH_LIMIT of it, is refused.
+    """
+    for value in (input_before, input_after, top_before, top_after):
+        if not math.isfinite(value):
+            raise MeasurementError("a feedthrough reading is not finite")
+    swing = input_after - input_before
+    if abs(swing) < INPUT_SWING_MIN_V:
+        raise MeasurementError(f"the input moved only {swing:.3g} V")
+    share = (top_after - top_before) / swing
+    if not 0 <= share <= FEEDTHROUGH_LIMIT:
+        raise MeasurementError(f"the top plate took {share:.4g} of the input's move")
+    return share

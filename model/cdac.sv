@@ -20,6 +20,8 @@ module cdac #(
   real        leak_above;
   real        leak_below;
   real        droop;
+  real        feedthrough;
+  real        held_vin;
   real        last_time;
   logic [8:0] held_plates;
   logic [8:0] held_other;
@@ -31,8 +33,10 @@ module cdac #(
     end
     leak_above = model_params::get($sformatf("leakage.%s.above_per_s", SIDE));
     leak_below = model_params::get($sformatf("leakage.%s.below_per_s", SIDE));
+    feedthrough = model_params::get($sformatf("array.%s.feedthrough", SIDE));
     droop = 0.0;
     last_time = 0.0;
+    held_vin = 0.0;
     held_plates = 9'b0_1111_1111;
     held_other = 9'b0_1111_1111;
   end
@@ -42,6 +46,7 @@ module cdac #(
     #0.001;
     held_plates = plates;
     held_other = other_plates;
+    held_vin = vin;
     droop = 0.0;
     last_time = $realtime;
   end
@@ -62,13 +67,14 @@ module cdac #(
   end
 
   // Add each group's step to the held charge
-  // The other side's steps reach this plate through the comparator's input devices.
+  // The other side's steps reach this plate through the comparator's input devices, and the
+  // input's move since the hold reaches it through the open switch.
   always @(sample or plates or held_plates or other_plates or held_other or held or droop or vin) begin
     real level;
     if (sample) begin
       level = vin;
     end else begin
-      level = held + droop;
+      level = held + droop + feedthrough * (vin - held_vin);
       for (int group = 0; group < 9; group++)
         level = level + step[group] * (real'(plates[group]) - real'(held_plates[group]))
                 + coupling[group] * (real'(other_plates[group]) - real'(held_other[group]));

@@ -13,7 +13,7 @@ UNIT_V = 0.9 / 512
 def ideal_params(attenuation=1.0, offset_v=0.0):
     side = {"poly": [0.55, 1.0, 0.0, 0.0], "slope": [0.0, 0.0], "residue_rms_v": 0.0}
     array = {"step_v": [UNIT_V * 2**group * attenuation for group in range(9)], "top_cap_f": 1.1e-12,
-             "other_side_v": [0.0] * 9}
+             "other_side_v": [0.0] * 9, "feedthrough": 0.0}
     leakage = {"above_per_s": 0.0, "below_per_s": 0.0}
     return {"corner": "tt_1p20V_27C", "temp_c": 27.0, "vdd": 1.2, "vref": 0.9, "seed": None, "cm_v": 0.55,
             "sampler": {"p": copy.deepcopy(side), "n": copy.deepcopy(side)},
@@ -62,6 +62,22 @@ def test_coupling_to_the_other_plate_takes_the_step_sign(tmp_path):
     assert list(result) == [298, 700]
 
 
+@pytest.mark.parametrize("order", [(330, 930), (930, 330)])
+def test_feedthrough_adds_the_next_frames_input_move(tmp_path, order):
+    # The next frame's input arrives at cycle 6, before the last six decisions. With 1% feedthrough,
+    # a move of 600 LSB puts 6 LSB on the difference of the plates, which those decisions resolve
+    # because both codes lie 10 codes or more inside the 64-code window that they leave open.
+    params = ideal_params()
+    for side in ("p", "n"):
+        params["array"][side]["feedthrough"] = 0.01
+    first, second = order
+    inputs = measure.code_centre_lsb(np.array([first, second]))
+    result = run_dc(tmp_path, params, inputs)
+    print(f"1% feedthrough, frames {order}:", result)
+    shift = 6 if second > first else -6
+    assert list(result) == [first + shift, second]
+
+
 def test_model_clips_over_range_inputs_without_wrap(tmp_path):
     result = run_dc(tmp_path, ideal_params(), [600.0, -600.0, 700.0, -700.0])
     assert list(result) == [1023, 0, 1023, 0]
@@ -78,6 +94,14 @@ def test_parameters_are_refused_when_missing_or_garbled():
         model.flatten(broken)
     broken = copy.deepcopy(params)
     broken["array"]["p"]["step_v"] = broken["array"]["p"]["step_v"][:8]
+    with pytest.raises(MeasurementError):
+        model.flatten(broken)
+    broken = copy.deepcopy(params)
+    del broken["array"]["p"]["feedthrough"]
+    with pytest.raises(MeasurementError):
+        model.flatten(broken)
+    broken = copy.deepcopy(params)
+    broken["array"]["n"]["feedthrough"] = -0.01
     with pytest.raises(MeasurementError):
         model.flatten(broken)
     broken = copy.deepcopy(params)
@@ -104,3 +128,12 @@ def test_codes_are_refused_when_garbled_or_short(tmp_path):
         model.read_codes(path, 1)
     with pytest.raises(MeasurementError):
         model.read_codes(tmp_path / "none.codes", 1)
+
+
+def test_sweep_follows_each_swept_frame_with_the_next_input():
+    frames = model.sweep_sequence([10.0, -20.0, 30.0], [-1.0, 1.0])
+    assert list(frames) == [9.0, -20.0, 11.0, -20.0, -21.0, 30.0, -19.0, 30.0, 29.0, 30.0, 31.0, 30.0]
+    with pytest.raises(MeasurementError):
+        model.sweep_sequence([], [1.0])
+    with pytest.raises(MeasurementError):
+        model.sweep_sequence([[1.0]], [1.0])

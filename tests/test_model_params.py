@@ -199,3 +199,20 @@ def test_a_deck_gets_the_corner_first_and_its_parameters_last(tmp_path, monkeypa
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(MeasurementError):
         driver.Corner()
+
+
+def test_feedthrough_is_the_plates_share_of_the_input_move():
+    assert fit.feedthrough(0.125, 0.975, 0.55, 0.55 + 0.85 * 0.0024) == pytest.approx(0.0024)
+    assert fit.feedthrough(0.975, 0.125, 0.55, 0.55 - 0.85 * 0.0024) == pytest.approx(0.0024)
+    assert fit.feedthrough(0.125, 0.975, 0.55, 0.55) == 0.0
+
+
+@pytest.mark.parametrize("readings", [
+    (0.125, 0.975, 0.55, 0.54),             # the plate moves against its input
+    (0.125, 0.975, 0.55, 0.65),             # more than 5% of the move
+    (0.5, 0.52, 0.55, 0.5501),              # the input hardly moved
+    (0.125, float("nan"), 0.55, 0.551),     # a garbled reading
+])
+def test_feedthrough_refuses_implausible_readings(readings):
+    with pytest.raises(MeasurementError):
+        fit.feedthrough(*readings)

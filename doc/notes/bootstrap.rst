@@ -207,6 +207,26 @@ reltol=1e-4 fixed it.
 A .meas param line that used vdd failed in ngspice, so the power is computed
 in the control section from a .csparam copy of vdd.
 
+The open switch carries a share of its input's move onto the held plate, through
+the 3.1 fF between MS's interleaved VIN and VOUT stripes (extracted), about 0.23%
+of a move against the lane's 1.29 pF top plate. The convert deck moves the input
+halfway through each conversion, and in the lane with the drawn switch the codes
+beside the transitions at 128 and 896 moved by up to 1.8 LSB at ff_1p32V_85C
+(convert, extracted core), while the model, which had no such term, differed
+from the transistors by 2 LSB at tt_1p20V_27C (agreement). A feedthrough dummy,
+MS drawn again beside it with its gate on VSS and the other side's input in
+place of VIN, matched the coupling exactly (3.219 fF each, extracted), passed DRC
+and LVS, cut the largest code error at ff_1p32V_85C to 0.20 LSB and brought the
+model to the transistors' code at 14 of the 16 frames (convert and agreement,
+extracted core, outside CI). Its drain junction and overlap added 13.4 fF to
+each top plate, and the gain rose to 1.055 to 1.065 codes per LSB, beyond the 5%
+that the convert measurement accepts for the best-fit line at ff_1p32V_85C, with
+the codes clipping beyond 0.844 V. The dummy was taken out again. The model now
+measures the feedthrough and adds it (the model notes, Failures met). A dummy
+that adds less to the top plate, such as a replica of the stripes in metal alone,
+or a smaller parasitic elsewhere on the top plate, would let the cancellation back
+in.
+
 Two signoff sim runs of the same configuration and bench, started together,
 empty each other's run folder. Parallel runs need configurations with
 different names.

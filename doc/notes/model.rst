@@ -12,28 +12,32 @@ Module              Equation                                         Parameters
 ``sampler``         held = c0 + c1 x + c2 x^2 + c3 x^3               fit of the sampler run, per side
                     + (d0 + d1 x) dx/dt + n_kTC                      
 ``cdac``            top = held + sum_g s_g (b_g - b_g0)              steps s_g and couplings k_g of the array run,
-                    + sum_g k_g (b'_g - b'_g0) + droop               leakage rates of the hold run
+                    + sum_g k_g (b'_g - b'_g0) + droop               leakage rates of the hold run, feedthrough f
+                    + f (vin - vin0)                                 of the feedthrough run
 ``comparator``      q = (top_p - top_n - offset(cm) + n_cmp) > 0     offsets at each decision's common mode,
                                                                      noise of the noise run
 ``adc_model``       controller, two samplers, two arrays and the     
                     comparator                                       
 =================== ================================================ ==============================================
 
-Here x is a side's input less 0.55 V at the instant SAMPLE falls, b_g is a bottom plate (1 at VREF), b'_g a bottom plate of the other side, and b_g0 their levels at that instant. n_kTC is drawn with sigma sqrt(kT/C_top) of that side's whole top-plate capacitance, and n_cmp with the comparator's input-referred noise. The droop follows dV/dt = -rate (top - vin), with one rate for a plate above its input and one for a plate below it. The offset is interpolated linearly in the common mode (top_p + top_n)/2 between the measured points and held flat beyond them. Each random term has a fixed seed, so a run repeats exactly. The ``+noiseless`` switch sets both noise terms to zero for the comparisons with transistor transients, which have no noise.
+Here x is a side's input less 0.55 V at the instant SAMPLE falls, b_g is a bottom plate (1 at VREF), b'_g a bottom plate of the other side, and b_g0 and vin0 their levels at that instant. n_kTC is drawn with sigma sqrt(kT/C_top) of that side's whole top-plate capacitance, and n_cmp with the comparator's input-referred noise. The droop follows dV/dt = -rate (top - vin), with one rate for a plate above its input and one for a plate below it. The offset is interpolated linearly in the common mode (top_p + top_n)/2 between the measured points and held flat beyond them. Each random term has a fixed seed, so a run repeats exactly. The ``+noiseless`` switch sets both noise terms to zero for the comparisons with transistor transients, which have no noise.
+
+The feedthrough f is the share of a side's input move that reaches its held top plate through the open switch, about 0.23% at tt_1p20V_27C from the 3.1 fF between the switch's interleaved input and output stripes (model bench, tt_1p20V_27C, extracted core).
 
 The coupling term k_g is the move of one plate when the other side's group g switches. The comparator's input devices carry it, and at tt_1p20V_27C it is 1.63 mV on the negative plate for the positive side's 256-unit step, against 438 mV on the positive plate.
 
 Parameter runs
 --------------
 
-``benches/model_params.py`` runs five decks from ``benches/model/`` through the corner's header and netlist, with the comparator extracted, and writes ``params.json`` into the run folder. A run takes about 1.5 CPU minutes at tt_1p20V_27C.
+``benches/model_params.py`` runs six decks from ``benches/model/`` through the corner's header and netlist, with the comparator extracted, and writes ``params.json`` into the run folder. A run takes about 1.5 CPU minutes at tt_1p20V_27C.
 
 ================ ==================================================================================================
 Deck             What it measures
 ================ ==================================================================================================
-array_steps      adc_core with the comparator held in reset samples 0 V and walks one side through the conversion
-                 order, then the other side. Each group's step and the other plate's move are read at the end of
-                 the cycle. The top-plate capacitance is the cap_cmim total from the netlist over the step sum.
+array_steps      adc_core samples 0 V and walks one side through the conversion order, in a run of its own for
+                 each side, with the comparator clocked and enabled as in the lane. Each group's step and the
+                 other plate's move are read just before each decision. The top-plate capacitance is the array's
+                 capacitance from its own deck over the step sum.
 cmp_offset_cm    the comparator alone on two arrays, bisected to 31 uV at the common modes of decisions 0 to 4,
                  which the steps give. Decisions 5 to 9 lie between the common modes of
                  decisions 0 and 4 and are interpolated between them.
@@ -41,6 +45,8 @@ cmp_noise_cm     the .noise estimate of the noise bench at the last decision's c
 sampler_fit      the switches on the arrays with the comparator, 16 frames of a near-Nyquist sine at -0.5 dBFS,
                  31 ns a frame with the same 10 ns of tracking, fitted per side by least squares
 leakage          each top plate held 0.45 V above and below its input with the switch open
+feedthrough      both inputs stepped between 0.125 and 0.975 V in opposite directions with the switches open, and
+                 each plate's move read against its own input's
 ================ ==================================================================================================
 
 The sampler run's frames are shorter than the converter's. Only the hold is cut, and the run checks before each frame that the boost capacitor has recharged to within 1 mV. The fits leave 7 to 13 uV rms at every corner, about the simulator's own accuracy.
@@ -52,7 +58,7 @@ Records
 
 The model bench runs a coherent sine of 2039 cycles in 4096 frames (6.22 MHz at 12.5 MS/s) at -0.5 dBFS with noise, and prints SNDR, SFDR and ENOB from an unwindowed FFT. It then runs a noiseless ramp from -0.92 to 0.92 V at 16 frames an LSB and prints the largest DNL and INL and the number of missing codes from the code density. With 16 frames an LSB the DNL resolves 1/16 LSB. The end codes collect the over-range part of the ramp and are left out.
 
-The agreement bench runs the convert deck's sixteen DC frames on transistors and the same inputs, as measured at the sampling instant, on the noiseless model, and prints the largest code difference. The transistor frames lie 2.5 codes from the transitions after the MSB, so a transfer that differs by a fraction of an LSB near one of them shows as one code.
+The agreement bench runs the convert deck's sixteen DC frames on transistors and the same inputs, as measured at the sampling instant, on the noiseless model, and prints the largest code difference. In both, each frame's input arrives at cycle 6 of the frame before, halfway through its conversion. The bench then sweeps the model 8 LSB either side of every input in 1/16 LSB steps, each swept frame followed by the input that follows it on transistors, and prints the largest distance from an input to the nearest model input that gives the transistors' code (residue_lsb). The transistor frames lie 2.5 codes from the transitions after the MSB, so a transfer that differs by a fraction of an LSB near one of them shows as one code.
 
 What the model leaves out
 -------------------------
@@ -76,6 +82,9 @@ Wrong plate lines in the array run
 
 Operating point of the array and sampler runs
   For one mismatch sample the operating point failed and the transient silently started from a transient operating point. The runs now start from rest with every supply at zero and skip the operating point, and a log line of a transient operating point voids a run.
+
+Feedthrough left out
+  With the drawn switch in the lane the agreement bench at tt_1p20V_27C gave 2 LSB, with a residue of 1.56 LSB. The plates at each decision of the transistor run showed that only the step of the 32-unit group varied, from 28.6 to 32.6 LSB against 30.4, and by the next frame's input move: the convert deck moves the input at cycle 6, the cycle of that step, and the switch's 3.1 fF from input to output carried 0.23% of the move onto the held plate. The model had no such term, and its DC frames moved the input at the frame's own cycle 0. The feedthrough run now measures the share, the array adds it, and the model's DC frames move the input when the transistor deck does. The agreement bench then gave 0 LSB at 14 of the 16 frames.
 
 Icarus
   Icarus has no associative arrays and takes no inout arguments to functions, and ``table`` and ``cross`` are keywords. The parameters are kept in two plain arrays with a linear search, and each module draws its own normal deviates with ``$dist_normal``.

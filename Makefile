@@ -86,14 +86,16 @@ crossings: build
 	@echo "crossings: tables in build/crossings/table.rst"
 
 # datasheet plots: the model at the typical corner and the extracted comparator's delay against its input
+# The sweep reaches below the 1 mV of comparator_delay, where the slow corner misses it by design,
+# so signoff's status is set aside and the plot script reads every value or fails.
 DELAY_INPUTS := 0.03m,0.1m,0.3m,1m,3m,10m
 
 datasheet: build
 	signoff sim signoff/guibisar.toml model --corner $(TYPICAL) --out build/datasheet/model
-	$(PYTHON) scripts/plot_model.py build/datasheet/model/spec/model/$(TYPICAL) "$(TYPICAL), schematic with the extracted comparator" \
+	$(PYTHON) scripts/plot_model.py build/datasheet/model/spec/model/$(TYPICAL) "$(TYPICAL), extracted core" \
 	  doc/model_spectrum.png doc/model_linearity.png
 	signoff sim signoff/guibisar.toml cmp_delay --corner $(TYPICAL),ss_1p08V_m20C,ff_1p32V_85C --at vdiff=$(DELAY_INPUTS) \
-	  -j 3 --out build/datasheet/delay
+	  -j 3 --out build/datasheet/delay || true
 	$(PYTHON) scripts/plot_delay.py build/datasheet/delay/spec/values.csv doc/comparator_delay.png
 
 # over-range inputs on transistors, outside CI: frames 0 to 5 lie at and beyond the full scale

@@ -137,3 +137,13 @@ def test_sweep_follows_each_swept_frame_with_the_next_input():
         model.sweep_sequence([], [1.0])
     with pytest.raises(MeasurementError):
         model.sweep_sequence([[1.0]], [1.0])
+
+
+def test_dc_inputs_beyond_the_bench_table_are_refused(tmp_path):
+    # The bench holds 16384 DC levels; one more must stop the run, not drop frames.
+    params_file = model.write_params(ideal_params(), tmp_path / "model.params")
+    image = model.compile_model(tmp_path)
+    levels = tmp_path / "inputs.txt"
+    levels.write_text("0.0\n" * 16385)
+    with pytest.raises(MeasurementError):
+        model.run(image, params_file, tmp_path, "dc", 2, {"mode": "dc", "inputs": levels}, noiseless=True)

@@ -53,9 +53,10 @@ low input turns off about as fast as a high one.
 Results
 -------
 
-All figures come from benches/sampler.sp with the schematic of cells/bootstrap.sch,
-the extracted comparator and the kit models, run through ``signoff sim`` at each
-corner.
+The figures below come from benches/sampler.sp with the schematic of
+cells/bootstrap.sch, the extracted comparator and the kit models, run through
+``signoff sim`` at each corner before the switch was drawn. The drawn switch's
+figures, in the lane and alone, are in the datasheet and under Layout below.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ Failures met while drawing the cell:
 Testbench
 ---------
 
-``benches/decap_bench.py`` runs one small-signal AC point at 1 MHz with the cell biased at the corner's VREF. It runs once on the extracted netlist and once on the schematic's netlist, and it takes each capacitance from the imaginary part of the source current. It prints ``cap_extracted_pf``, ``cap_schematic_pf`` and ``cap_ratio``, the extracted capacitance over the schematic's. The row decap_ratio holds the ratio between 0.98 and 1.10. The extracted units are the same devices as the schematic's, so the ratio falls below 1 only when a unit is cut off from VREF or VSS (one unit of sixteen is 6%). The wiring adds to it, and more than 10% would mean that the lane's benches, which simulate the schematic, no longer see the drawn cell.
+``benches/decap_bench.py`` runs one small-signal AC point at 1 MHz with the cell biased at the corner's VREF. It runs once on the extracted netlist and once on the schematic's netlist, and it takes each capacitance from the imaginary part of the source current. It prints ``cap_extracted_pf``, ``cap_schematic_pf`` and ``cap_ratio``, the extracted capacitance over the schematic's. The row decap_ratio holds the ratio between 0.98 and 1.10. The extracted units are the same devices as the schematic's, so the ratio falls below 1 only when a unit is cut off from VREF or VSS (one unit of sixteen is 6%). The wiring adds to it, and more than 10% would mean that the drawn cell no longer holds the decoupling that the drivers were settled against.
 
 Results
 -------

@@ -68,7 +68,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngsp
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists, the co-simulation controller and the synthesized controller, runs the convert bench at tt_1p20V_27C, prints the sixteen codes and draws `build/transfer.png` |
-| `make test` | runs the measurement tests, the layout rule script on the drawn comparator, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make test` | runs the measurement tests, the layout rule script on every drawn leaf, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make crossings` | runs every block's shortest bench at the crossings, outside CI, and writes `build/crossings/table.rst` |
 | `make datasheet` | runs the model bench at tt_1p20V_27C and a sweep of the extracted comparator's delay, and redraws the datasheet's plots in `doc/` |
 | `make overrange` | converts inputs at and beyond the full scale on transistors, outside CI, and prints their codes |
@@ -84,7 +84,7 @@ signoff sim signoff/guibisar.toml convert --corner tt_1p20V_27C
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells (bootstrap, cdac, plate_driver, comparator, vref_decap) |
-| layout/ | the Magic script that draws the comparator and its clock buffer |
+| layout/ | one Magic script for each drawn leaf: the comparator with its clock buffer, the bootstrapped switch, one side of the array, the plate driver unit and the reference decoupling |
 | crossings/ | the configuration of the passives-against-transistors crossings, run outside CI |
 | spice/ | adc_core, the hand-written level above the leaves |
 | rtl/ | sar_ctrl, the controller |

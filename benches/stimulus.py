@@ -29,7 +29,9 @@ END_INPUTS = (482.0, 460.0)
 SEARCH_LSB = 0.3
 MSB_SWEEP = tuple(0.25 * step - 0.875 for step in range(8))
 SWEEP_STEP = 0.5
-SWEEP_MARGIN = 0.75
+# The edge at ff_1p32V_85C lay more than 1.1 LSB below its place on the gain line, beyond a
+# margin of 0.75 LSB, so the sweep reaches 2.25 LSB past every gain's edge.
+SWEEP_MARGIN = 2.25
 
 
 def sweep_768():

@@ -177,6 +177,33 @@ cells                            402, 56 of them registers
 
 The flow's DRC also lists 15 density and coverage rules, which are met by fill at chip level and are not counted.
 
+Layout
+------
+
+Every leaf of adc_core is drawn by a short Magic script of its own on the kit's device generators (``make layout``), and every lane bench simulates the leaves extracted (Magic, capacitance only). The wiring between the leaves is not drawn: adc_core carries it as estimated loads, each computed from the floorplan beside its line. Each leaf has a configuration of its own, which runs DRC, LVS, one row on the leaf alone on its extracted netlist at every corner, and one planted layout fault.
+
+============== ===================== ========== ================ ===============================================================
+Leaf           Size                  Area       In one lane      Row of its own configuration
+============== ===================== ========== ================ ===============================================================
+comparator     17.40 x 43.56 um      757 um2    1                comparator_delay
+bootstrap      48.89 x 28.74 um      1405 um2   2                sampler_sfdr, on a 12-frame deck
+cdac           66.75 x 71.31 um      4760 um2   2                cdac_step_error, each group's extracted share against its binary share
+plate_driver   3.80 x 21.11 um       80 um2     40               plate_settling, the 256 group's step on the extracted array
+vref_decap     128.80 x 128.80 um    16589 um2  1                decap_ratio, extracted capacitance against the schematic's
+============== ===================== ========== ================ ===============================================================
+
+The leaves of one lane take 32,890 um2, three fifths of it the reference decoupling; the floorplan's spacing and the controller are not counted. The pictures show the comparator with its clock buffer, the switch, one side of the array, one plate driver unit and the decoupling, each at its own scale.
+
+.. image:: comparator_layout.png
+
+.. image:: bootstrap_layout.png
+
+.. image:: cdac_layout.png
+
+.. image:: plate_driver_layout.png
+
+.. image:: vref_decap_layout.png
+
 CPU time of the benches
 -----------------------
 

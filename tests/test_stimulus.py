@@ -43,11 +43,12 @@ def test_sweeps_resolve_both_transitions(deck_edge):
         else:
             assert np.max(np.diff(levels)) <= 0.5
             assert np.mean(levels) == pytest.approx(256 / stimulus.NOMINAL_GAIN, abs=0.01)
-            assert levels[0] < 256 / max(stimulus.GAINS) - 0.7
-            assert levels[-1] > 256 / min(stimulus.GAINS) + 0.7
+            assert levels[0] < 256 / max(stimulus.GAINS) - 2.2
+            assert levels[-1] > 256 / min(stimulus.GAINS) + 2.2
 
 
 def test_the_768_sweep_widens_with_the_spread_of_gains(monkeypatch):
+    monkeypatch.setattr(stimulus, "SWEEP_MARGIN", 0.75)
     monkeypatch.setattr(stimulus, "GAINS", (1.014, 1.016, 1.018))
     monkeypatch.setattr(stimulus, "NOMINAL_GAIN", 1.016)
     assert len(stimulus.sweep_768()) == 7

@@ -29,15 +29,17 @@ END_INPUTS = (482.0, 460.0)
 SEARCH_LSB = 0.3
 MSB_SWEEP = tuple(0.25 * step - 0.875 for step in range(8))
 SWEEP_STEP = 0.5
-# The edge at ff_1p32V_85C lay more than 1.1 LSB below its place on the gain line, beyond a
-# margin of 0.75 LSB, so the sweep reaches 2.25 LSB past every gain's edge.
-SWEEP_MARGIN = 2.25
+# normal-mode 768 edges of the extracted core's testmode_768 runs, in LSB: ss, tt, ff
+# The edge lies up to 1.5 LSB below its place on the gain line, so the sweep is centred on
+# the edges themselves and reaches 1 LSB beyond the outermost.
+EDGES_768 = (244.961, 243.961, 242.961)
+SWEEP_MARGIN = 1.0
 
 
 def sweep_768():
-    """Inputs of the 768 sweep, centred at the nominal gain's transition and reaching every gain's with margin."""
-    centre = 256 / NOMINAL_GAIN
-    reach = max(abs(256 / gain - centre) for gain in GAINS) + SWEEP_MARGIN
+    """Inputs of the 768 sweep, centred between the measured edges and reaching each with margin."""
+    centre = (max(EDGES_768) + min(EDGES_768)) / 2
+    reach = (max(EDGES_768) - min(EDGES_768)) / 2 + SWEEP_MARGIN
     steps = int(np.ceil(reach / SWEEP_STEP - 1e-9))
     return tuple(centre + SWEEP_STEP * step for step in range(-steps, steps + 1))
 

@@ -27,72 +27,48 @@ VTMC tmc 0 0
 
 * input frames, written by benches/stimulus.py
 * frame, mode, TM_CODE, input in LSB
-*  0 normal    0  241.711
-*  1 normal    0  242.211
-*  2 normal    0  242.711
-*  3 normal    0  243.211
-*  4 normal    0  243.711
-*  5 normal    0  244.211
-*  6 normal    0  244.711
-*  7 normal    0  245.211
-*  8 normal    0  245.711
-*  9 normal    0  246.211
-* 10 normal    0  246.711
-* 11 normal    0  247.211
-* 12 normal    0  247.711
-* 13 normal    0  248.211
-* 14 normal    0  248.711
-* 15 test    768  241.711
-* 16 test    768  242.211
-* 17 test    768  242.711
-* 18 test    768  243.211
-* 19 test    768  243.711
-* 20 test    768  244.211
-* 21 test    768  244.711
-* 22 test    768  245.211
-* 23 test    768  245.711
-* 24 test    768  246.211
-* 25 test    768  246.711
-* 26 test    768  247.211
-* 27 test    768  247.711
-* 28 test    768  248.211
-* 29 test    768  248.711
-.param vd0={241.711*lsb}
-.param vd1={242.211*lsb}
-.param vd2={242.711*lsb}
-.param vd3={243.211*lsb}
-.param vd4={243.711*lsb}
-.param vd5={244.211*lsb}
-.param vd6={244.711*lsb}
-.param vd7={245.211*lsb}
-.param vd8={245.711*lsb}
-.param vd9={246.211*lsb}
-.param vd10={246.711*lsb}
-.param vd11={247.211*lsb}
-.param vd12={247.711*lsb}
-.param vd13={248.211*lsb}
-.param vd14={248.711*lsb}
-.param vd15={241.711*lsb}
-.param vd16={242.211*lsb}
-.param vd17={242.711*lsb}
-.param vd18={243.211*lsb}
-.param vd19={243.711*lsb}
-.param vd20={244.211*lsb}
-.param vd21={244.711*lsb}
-.param vd22={245.211*lsb}
-.param vd23={245.711*lsb}
-.param vd24={246.211*lsb}
-.param vd25={246.711*lsb}
-.param vd26={247.211*lsb}
-.param vd27={247.711*lsb}
-.param vd28={248.211*lsb}
-.param vd29={248.711*lsb}
-.param tstop={t0+361*tclk}
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2} {t0+186*tclk} {vcm+vd15/2} {t0+186*tclk+100p} {vcm+vd16/2} {t0+198*tclk} {vcm+vd16/2} {t0+198*tclk+100p} {vcm+vd17/2} {t0+210*tclk} {vcm+vd17/2} {t0+210*tclk+100p} {vcm+vd18/2} {t0+222*tclk} {vcm+vd18/2} {t0+222*tclk+100p} {vcm+vd19/2} {t0+234*tclk} {vcm+vd19/2} {t0+234*tclk+100p} {vcm+vd20/2} {t0+246*tclk} {vcm+vd20/2} {t0+246*tclk+100p} {vcm+vd21/2} {t0+258*tclk} {vcm+vd21/2} {t0+258*tclk+100p} {vcm+vd22/2} {t0+270*tclk} {vcm+vd22/2} {t0+270*tclk+100p} {vcm+vd23/2} {t0+282*tclk} {vcm+vd23/2} {t0+282*tclk+100p} {vcm+vd24/2} {t0+294*tclk} {vcm+vd24/2} {t0+294*tclk+100p} {vcm+vd25/2} {t0+306*tclk} {vcm+vd25/2} {t0+306*tclk+100p} {vcm+vd26/2} {t0+318*tclk} {vcm+vd26/2} {t0+318*tclk+100p} {vcm+vd27/2} {t0+330*tclk} {vcm+vd27/2} {t0+330*tclk+100p} {vcm+vd28/2} {t0+342*tclk} {vcm+vd28/2} {t0+342*tclk+100p} {vcm+vd29/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2} {t0+186*tclk} {vcm-vd15/2} {t0+186*tclk+100p} {vcm-vd16/2} {t0+198*tclk} {vcm-vd16/2} {t0+198*tclk+100p} {vcm-vd17/2} {t0+210*tclk} {vcm-vd17/2} {t0+210*tclk+100p} {vcm-vd18/2} {t0+222*tclk} {vcm-vd18/2} {t0+222*tclk+100p} {vcm-vd19/2} {t0+234*tclk} {vcm-vd19/2} {t0+234*tclk+100p} {vcm-vd20/2} {t0+246*tclk} {vcm-vd20/2} {t0+246*tclk+100p} {vcm-vd21/2} {t0+258*tclk} {vcm-vd21/2} {t0+258*tclk+100p} {vcm-vd22/2} {t0+270*tclk} {vcm-vd22/2} {t0+270*tclk+100p} {vcm-vd23/2} {t0+282*tclk} {vcm-vd23/2} {t0+282*tclk+100p} {vcm-vd24/2} {t0+294*tclk} {vcm-vd24/2} {t0+294*tclk+100p} {vcm-vd25/2} {t0+306*tclk} {vcm-vd25/2} {t0+306*tclk+100p} {vcm-vd26/2} {t0+318*tclk} {vcm-vd26/2} {t0+318*tclk+100p} {vcm-vd27/2} {t0+330*tclk} {vcm-vd27/2} {t0+330*tclk+100p} {vcm-vd28/2} {t0+342*tclk} {vcm-vd28/2} {t0+342*tclk+100p} {vcm-vd29/2})
-VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} 0 {t0+114*tclk} 0 {t0+114*tclk+100p} 0 {t0+126*tclk} 0 {t0+126*tclk+100p} 0 {t0+138*tclk} 0 {t0+138*tclk+100p} 0 {t0+150*tclk} 0 {t0+150*tclk+100p} 0 {t0+162*tclk} 0 {t0+162*tclk+100p} 0 {t0+174*tclk} 0 {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd} {t0+210*tclk} {vdd} {t0+210*tclk+100p} {vdd} {t0+222*tclk} {vdd} {t0+222*tclk+100p} {vdd} {t0+234*tclk} {vdd} {t0+234*tclk+100p} {vdd} {t0+246*tclk} {vdd} {t0+246*tclk+100p} {vdd} {t0+258*tclk} {vdd} {t0+258*tclk+100p} {vdd} {t0+270*tclk} {vdd} {t0+270*tclk+100p} {vdd} {t0+282*tclk} {vdd} {t0+282*tclk+100p} {vdd} {t0+294*tclk} {vdd} {t0+294*tclk+100p} {vdd} {t0+306*tclk} {vdd} {t0+306*tclk+100p} {vdd} {t0+318*tclk} {vdd} {t0+318*tclk+100p} {vdd} {t0+330*tclk} {vdd} {t0+330*tclk+100p} {vdd} {t0+342*tclk} {vdd} {t0+342*tclk+100p} {vdd})
-VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} 0 {t0+114*tclk} 0 {t0+114*tclk+100p} 0 {t0+126*tclk} 0 {t0+126*tclk+100p} 0 {t0+138*tclk} 0 {t0+138*tclk+100p} 0 {t0+150*tclk} 0 {t0+150*tclk+100p} 0 {t0+162*tclk} 0 {t0+162*tclk+100p} 0 {t0+174*tclk} 0 {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd} {t0+210*tclk} {vdd} {t0+210*tclk+100p} {vdd} {t0+222*tclk} {vdd} {t0+222*tclk+100p} {vdd} {t0+234*tclk} {vdd} {t0+234*tclk+100p} {vdd} {t0+246*tclk} {vdd} {t0+246*tclk+100p} {vdd} {t0+258*tclk} {vdd} {t0+258*tclk+100p} {vdd} {t0+270*tclk} {vdd} {t0+270*tclk+100p} {vdd} {t0+282*tclk} {vdd} {t0+282*tclk+100p} {vdd} {t0+294*tclk} {vdd} {t0+294*tclk+100p} {vdd} {t0+306*tclk} {vdd} {t0+306*tclk+100p} {vdd} {t0+318*tclk} {vdd} {t0+318*tclk+100p} {vdd} {t0+330*tclk} {vdd} {t0+330*tclk+100p} {vdd} {t0+342*tclk} {vdd} {t0+342*tclk+100p} {vdd})
-VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} 0 {t0+114*tclk} 0 {t0+114*tclk+100p} 0 {t0+126*tclk} 0 {t0+126*tclk+100p} 0 {t0+138*tclk} 0 {t0+138*tclk+100p} 0 {t0+150*tclk} 0 {t0+150*tclk+100p} 0 {t0+162*tclk} 0 {t0+162*tclk+100p} 0 {t0+174*tclk} 0 {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd} {t0+210*tclk} {vdd} {t0+210*tclk+100p} {vdd} {t0+222*tclk} {vdd} {t0+222*tclk+100p} {vdd} {t0+234*tclk} {vdd} {t0+234*tclk+100p} {vdd} {t0+246*tclk} {vdd} {t0+246*tclk+100p} {vdd} {t0+258*tclk} {vdd} {t0+258*tclk+100p} {vdd} {t0+270*tclk} {vdd} {t0+270*tclk+100p} {vdd} {t0+282*tclk} {vdd} {t0+282*tclk+100p} {vdd} {t0+294*tclk} {vdd} {t0+294*tclk+100p} {vdd} {t0+306*tclk} {vdd} {t0+306*tclk+100p} {vdd} {t0+318*tclk} {vdd} {t0+318*tclk+100p} {vdd} {t0+330*tclk} {vdd} {t0+330*tclk+100p} {vdd} {t0+342*tclk} {vdd} {t0+342*tclk+100p} {vdd})
+*  0 normal    0  241.961
+*  1 normal    0  242.461
+*  2 normal    0  242.961
+*  3 normal    0  243.461
+*  4 normal    0  243.961
+*  5 normal    0  244.461
+*  6 normal    0  244.961
+*  7 normal    0  245.461
+*  8 normal    0  245.961
+*  9 test    768  241.961
+* 10 test    768  242.461
+* 11 test    768  242.961
+* 12 test    768  243.461
+* 13 test    768  243.961
+* 14 test    768  244.461
+* 15 test    768  244.961
+* 16 test    768  245.461
+* 17 test    768  245.961
+.param vd0={241.961*lsb}
+.param vd1={242.461*lsb}
+.param vd2={242.961*lsb}
+.param vd3={243.461*lsb}
+.param vd4={243.961*lsb}
+.param vd5={244.461*lsb}
+.param vd6={244.961*lsb}
+.param vd7={245.461*lsb}
+.param vd8={245.961*lsb}
+.param vd9={241.961*lsb}
+.param vd10={242.461*lsb}
+.param vd11={242.961*lsb}
+.param vd12={243.461*lsb}
+.param vd13={243.961*lsb}
+.param vd14={244.461*lsb}
+.param vd15={244.961*lsb}
+.param vd16={245.461*lsb}
+.param vd17={245.961*lsb}
+.param tstop={t0+217*tclk}
+VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2} {t0+186*tclk} {vcm+vd15/2} {t0+186*tclk+100p} {vcm+vd16/2} {t0+198*tclk} {vcm+vd16/2} {t0+198*tclk+100p} {vcm+vd17/2})
+VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2} {t0+186*tclk} {vcm-vd15/2} {t0+186*tclk+100p} {vcm-vd16/2} {t0+198*tclk} {vcm-vd16/2} {t0+198*tclk+100p} {vcm-vd17/2})
+VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
+VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
+VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
 * end of input frames
 
 Xcontroller clk rst_n tm tmc9 tmc8 tmc tmc tmc tmc tmc tmc tmc tmc q

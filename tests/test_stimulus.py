@@ -42,22 +42,20 @@ def test_sweeps_resolve_both_transitions(deck_edge):
             assert np.all(levels != 0)
         else:
             assert np.max(np.diff(levels)) <= 0.5
-            assert np.mean(levels) == pytest.approx(256 / stimulus.NOMINAL_GAIN, abs=0.01)
-            assert levels[0] < 256 / max(stimulus.GAINS) - 2.2
-            assert levels[-1] > 256 / min(stimulus.GAINS) + 2.2
+            assert np.mean(levels) == pytest.approx(np.mean(stimulus.EDGES_768), abs=0.01)
+            assert levels[0] < min(stimulus.EDGES_768) - 0.9
+            assert levels[-1] > max(stimulus.EDGES_768) + 0.9
 
 
-def test_the_768_sweep_widens_with_the_spread_of_gains(monkeypatch):
-    monkeypatch.setattr(stimulus, "SWEEP_MARGIN", 0.75)
-    monkeypatch.setattr(stimulus, "GAINS", (1.014, 1.016, 1.018))
-    monkeypatch.setattr(stimulus, "NOMINAL_GAIN", 1.016)
-    assert len(stimulus.sweep_768()) == 7
-    monkeypatch.setattr(stimulus, "GAINS", (1.010, 1.016, 1.022))
-    monkeypatch.setattr(stimulus, "NOMINAL_GAIN", 1.016)
+def test_the_768_sweep_widens_with_the_spread_of_edges(monkeypatch):
+    monkeypatch.setattr(stimulus, "EDGES_768", (244.0, 243.5, 243.0))
+    levels = stimulus.sweep_768()
+    assert len(levels) == 7 and levels[0] == pytest.approx(242.0) and levels[-1] == pytest.approx(245.0)
+    monkeypatch.setattr(stimulus, "EDGES_768", (246.0, 243.5, 241.0))
     levels = stimulus.sweep_768()
     print("wider sweep:", levels)
-    assert levels[0] < 256 / 1.022 - 0.7 and levels[-1] > 256 / 1.010 + 0.7
-    assert len(levels) == 11
+    assert levels[0] < 241.0 - 0.9 and levels[-1] > 246.0 + 0.9
+    assert len(levels) == 15
 
 
 @pytest.mark.parametrize("edge", [512, 768])

@@ -3,7 +3,7 @@ guibisar datasheet
 
 guibisar converts a differential input of 1.8 V peak to peak around 0.55 V into a 10-bit offset-binary code at 12.5 MS/s from a 150 MHz bit clock. The input is sampled on the top plates of two 512-unit cap_cmim arrays by bootstrapped NMOS switches. The MSB is decided on the sampled charge, the next step raises the lower side's 256-unit group, and every later step lowers the higher side's next group, so the comparator's common mode returns to the sampled value for the final bits.
 
-Every figure on this page is from one CI run of ``signoff run signoff/guibisar.toml`` and ``signoff run signoff/comparator.toml``, unless its row names another run. The comparator and its clock buffer are drawn and simulated extracted (Magic, capacitance only). The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models and junction areas). The spectrum, the code density and the controller's bench use the real-number model, whose parameters come from block runs on the same netlists at the same corner (doc/notes/model.rst).
+Every figure on this page is from the CI run of this revision (``signoff run`` on signoff/guibisar.toml and on each leaf's configuration), unless it names another run. Every leaf of adc_core is drawn in Magic and simulated extracted (capacitance only): the comparator with its clock buffer, the bootstrapped switch, the array, the plate driver unit and the reference decoupling. The wiring between the leaves is an estimated load in the hand-written adc_core, the kit's standard cells are simulated from their SPICE netlists, and the controller of the whole-lane benches is its RTL co-simulated, except in the power bench, which runs it synthesized at transistor level. "Extracted core" on this page means all of this. The spectrum, the code density and the controller's bench use the real-number model, whose parameters come from block runs on the extracted core at the same corner (the model notes).
 
 Ports of adc_core
 -----------------
@@ -42,71 +42,76 @@ Performance at each corner
 Figure (bench)                 Limit           tt_1p20V_27C   ss_1p08V_m20C  ff_1p32V_85C
 ============================== =============== ============== ============== ==============
 good frames (convert)          16              16             16             16
-largest code error (convert)   2 LSB           0.24           0.29           0.27
-gain, codes per LSB            within 5% of 1  1.025          1.022          1.027
+largest code error (convert)   2 LSB           0.61           0.60           1.81
+gain, codes per LSB            within 5% of 1  1.044          1.040          1.049
 good frames at 200 MHz         16 (stretch)    16             16             16
-SFDR, -0.5 dBFS at 31/64 fs    62 dBc          96.2           88.8           93.2
-switch pedestal (sampler)      20 mV           13.5           10.1           17.9
-switch on-resistance           100 ohm         63             89             56
-largest switch device voltage  1.5 V           1.30           1.21           1.44
-comparator delay, 1 mV         1.8 ns          0.93           1.62           0.82
+SFDR, -0.5 dBFS at 7/16 fs     62 dBc          96.3           89.4           93.2
+switch pedestal (sampler)      printed         11.9 mV        9.4 mV         15.2 mV
+largest switch device voltage  1.5 V           1.28           1.16           1.42
+comparator delay, 1 mV         1.8 ns          0.93           1.61           0.82
 comparator noise (.noise)      0.35 LSB        0.20           0.16           0.25
 test-mode MSB shift            1 LSB           0              0              0
-shift at TM_CODE = 768         printed         0              0.47           0
+test-mode shift at 768         1 LSB           0              0              0
 highest top plate (convert)    1.0 V           0.974          0.974          0.975
-lowest top plate (convert)     0.1 V           0.087          0.088          0.087
-SNDR, model                    54 dB           59.1           59.9           58.6
-SFDR, model                    printed         73.3           72.9           73.5
-ENOB, model                    printed         9.53           9.65           9.44
-largest DNL, model             printed         0.22           0.21           0.22
-largest INL, model             printed         0.20           0.19           0.16
-model against transistors      1 LSB           1              0              0
+lowest top plate (convert)     0.1 V           0.081          0.082          0.091
+input feedthrough (model run)  printed         0.24%          0.22%          0.27%
+SNDR, model                    54 dB           57.6           58.1           57.1
+SFDR, model                    printed         73.0           73.4           73.8
+ENOB, model                    printed         9.28           9.37           9.19
+largest DNL, model             printed         0.18           0.24           0.18
+largest INL, model             printed         0.18           0.18           0.21
+model against transistors      1 LSB           1              0              3 (open)
+residue of the model           printed         0.19 LSB       0              0.19 LSB
 ============================== =============== ============== ============== ==============
+
+The lane's sampler bench runs 16 frames of a sine at 7/16 of the sample rate on the extracted core. The switch's own configuration runs a 12-frame deck at 5/12 on the extracted switch with the schematic array and comparator, and gives 91.2, 87.6 and 88.7 dBc. The feedthrough is the share of a side's input move that reaches its held top plate through the open switch (the model's feedthrough run, positive side). The residue of the model is the largest distance in input, over the sixteen frames, from a frame's input to the nearest input at which the noiseless model gives the transistors' code.
 
 The comparator figures are from the extracted comparator. The same cell drawn alone in signoff/comparator.toml resolves in 0.93, 1.62 and 0.82 ns, and on the schematic it resolves in 0.75, 1.28 and 0.69 ns, so the drawn wiring costs about 0.34 ns at ss_1p08V_m20C. The noise estimate counts the integration phase and the reset kT/C of the integration nodes. It leaves out the regeneration phase, the latch's own gain before it takes over, the reset noise of the latch outputs and clock jitter. The largest switch device voltage is the largest drain-source, gate-source or gate-drain voltage of any device of one switch over the sampler run, with the input at -0.5 dBFS (0.10 to 1.00 V a side), against the kit's 1.5 V for sg13_lv devices.
 
 The model's figures have no mismatch at the three corners, because the kit loads its mismatch models only in sampled runs, which run at tt_1p20V_27C. The mismatch section gives the model's figures under mismatch.
 
-The gain sets the unclipped input range. With the gains above, codes clip beyond plus and minus 0.878 V at tt_1p20V_27C, 0.880 V at ss_1p08V_m20C and 0.877 V at ff_1p32V_85C, within the specified 0.9 V. The sixteen DC inputs lie within 0.85 V, and twelve of them are probes 2.5 codes either side of the transitions at 128, 256, 384, 640, 768 and 896, where a wrong decision after the MSB shows.
+The gain sets the unclipped input range. With the gains above, codes clip beyond plus and minus 0.861 V at tt_1p20V_27C, 0.864 V at ss_1p08V_m20C and 0.857 V at ff_1p32V_85C, short of the specified 0.9 V: the drawn array, switch and comparator load the top plates with about 5% of the array. The sixteen DC inputs lie within 0.85 V, and twelve of them are probes 2.5 codes either side of the transitions at 256, 384, 640 and 768 and 3 codes either side of those at 128 and 896, where a wrong decision after the MSB shows. The convert measurement refuses a run in which a probe lies less than one code beyond its transition on the run's own best-fit line.
 
-Over-range inputs read 0 or 1023 with no wrap. On transistors, ``make overrange`` ran the convert deck at tt_1p20V_27C outside CI with its first six frames at +0.95, -0.95, +1.0, -1.0, +0.9 and -0.9 V. They read 1023, 0, 1023, 0, 1023 and 0, each frame with one VALID pulse and ten comparator pulses, and the top plates stayed between 0.009 and 1.05 V. On the model, logic_bench converts plus and minus 0.90, 0.95 and 1.2 V and checks for 1023 and 0.
+The convert deck moves the input to the next frame's level at cycle 6, halfway through a conversion, and the open switch carries 0.22 to 0.27% of that move onto the held plate. The codes beside 128 and 896 move by up to 1.8 LSB at ff_1p32V_85C from it, which sets the largest code error there. The model measures the feedthrough and adds it. A cancelling dummy switch was tried and taken out again, because it raised the gain beyond 5% at ff_1p32V_85C (the switch notes, Problems met).
 
-The switches open at least 2.62 ns before the MSB comparison at 150 MHz and 1.78 ns before it at 200 MHz, both at ff_1p32V_85C (sample_margin_ns of the convert bench).
+Over-range inputs read 0 or 1023 with no wrap. On transistors, ``make overrange`` ran the convert deck at tt_1p20V_27C outside CI with its first six frames at +0.95, -0.95, +1.0, -1.0, +0.9 and -0.9 V, on the schematic core before the leaves were drawn. They read 1023, 0, 1023, 0, 1023 and 0, each frame with one VALID pulse and ten comparator pulses, and the top plates stayed between 0.009 and 1.05 V. On the model, logic_bench converts plus and minus 0.90, 0.95 and 1.2 V and checks for 1023 and 0.
+
+The switches open at least 2.62 ns before the MSB comparison at 150 MHz and 1.78 ns before it at 200 MHz, both at ff_1p32V_85C (sample_margin_ns of the convert bench, extracted core).
 
 Mismatch
 --------
 
-Mismatch is simulated at tt_1p20V_27C with fixed seeds. In five samples of the convert bench the largest code error is 0.87 LSB, and the offset of the best-fit line lies between -3.0 and 2.9 LSB. In sixteen samples of the offset bench (cmp_offset) the comparator's offset lies between -4.7 and 7.7 mV, and its change from 0.53 V to 0.78 V of common mode, the MSB and second-decision levels of bidirectional single-side switching, has a spread of 1.10 mV rms against the one LSB (1.76 mV) of the row comparator_offset_shift. The largest change in a sample is 2.31 mV. The comparator notes record how the sizes were traded for this figure against delay and noise.
+Mismatch is simulated at tt_1p20V_27C with fixed seeds. In five samples of the convert bench the offset of the best-fit line lies between -4.1 and 1.7 LSB, and in four of them the transitions move past the probes, so the convert measurement refuses them and dc_linearity_mismatch is open. Their codes lie within 1.14 to 1.82 LSB of their lines, and sample 1 gives 0.91 LSB. In sixteen samples of the offset bench (cmp_offset) the change of the comparator's offset from 0.53 V to 0.78 V of common mode, the MSB and second-decision levels of bidirectional single-side switching, has a spread of 1.31 mV rms against the one LSB (1.76 mV) of the row comparator_offset_shift. The comparator notes record how the sizes were traded for this figure against delay and noise.
 
-In the five samples of model_sndr_mismatch, each with its own measured group steps and its offsets at the common modes of decisions 0 to 4, the model's SNDR lies between 58.7 and 59.2 dB against the 54 dB of model_sndr. The code density gives the largest DNL and INL of each sample, with no missing code in any:
+In the five samples of model_sndr_mismatch, each with its own measured group steps, feedthrough and offsets at the common modes of decisions 0 to 4, the model's SNDR lies between 57.3 and 57.6 dB against the 54 dB of model_sndr. The code density gives the largest DNL and INL of each sample, with no missing code in any:
 
 ====== ============= ============= ============== ======================= =======================
 Sample SNDR (dB)     largest DNL   largest INL    offset at decision 0    offset at decision 1
 ====== ============= ============= ============== ======================= =======================
-1      59.11         0.22          0.25           0.80 mV                 0.61 mV
-2      59.24         0.73          0.63           -1.42 mV                -2.64 mV
-3      58.87         0.66          0.44           -2.92 mV                -2.30 mV
-4      58.73         0.30          0.33           -2.08 mV                -2.48 mV
-5      58.95         0.41          0.36           0.98 mV                 1.42 mV
+1      57.59         0.24          0.20           0.80 mV                 0.61 mV
+2      57.38         0.70          0.64           -1.45 mV                -2.61 mV
+3      57.33         0.57          0.60           -2.92 mV                -2.33 mV
+4      57.42         0.24          0.24           -2.08 mV                -2.48 mV
+5      57.62         0.38          0.38           0.98 mV                 1.42 mV
 ====== ============= ============= ============== ======================= =======================
 
-The DNL grows with the change of offset from one decision to the next, which the best-fit line of the DC codes does not remove. In sample 2 the offset moves 1.22 mV (0.7 LSB) from the MSB to the second decision.
+The DNL grows with the change of offset from one decision to the next, which the best-fit line of the DC codes does not remove. In sample 2 the offset moves 1.16 mV (0.66 LSB) from the MSB to the second decision.
 
 The lowest top plate falls below the 0.1 V of the architecture's stress rule for a few hundred picoseconds while the 256 group rises at a full-scale input. The dip forward-biases no junction. It is listed as open in the design notes.
 
 Dynamic performance
 -------------------
 
-The model converts a coherent sine of 2039 cycles in 4096 frames (6.22 MHz at 12.5 MS/s) at -0.5 dBFS, with the comparator's noise and kT/C drawn from fixed seeds. The spectrum below is from the model run of the CI run at tt_1p20V_27C. The noise floor is flat, and the largest spur is 73.3 dB below the signal.
+The model converts a coherent sine of 2039 cycles in 4096 frames (6.22 MHz at 12.5 MS/s) at -0.5 dBFS, with the comparator's noise and kT/C drawn from fixed seeds. The spectrum below is from a model run at tt_1p20V_27C on the extracted core (``make datasheet``), which gave the same SNDR as the CI run. The largest spur is 73.0 dB below the signal.
 
 .. image:: model_spectrum.png
 
-SNDR is 59.1 dB at tt_1p20V_27C and 58.6 dB at ff_1p32V_85C, where the comparator's noise is largest (0.45 mV). The stretch row of 57 dB holds at every corner.
+SNDR is 57.6 dB at tt_1p20V_27C and 57.1 dB at ff_1p32V_85C, where the comparator's noise (0.45 mV) and the feedthrough are largest. The near-Nyquist input moves by up to about 1.7 V across a conversion, and the feedthrough carries a share of it onto the plates after the first decisions, which costs about 1.8 dB at tt_1p20V_27C against the model without it (59.4 dB in a model run on the extracted core outside CI before the term was added). The stretch row of 57 dB holds at every corner, at ff_1p32V_85C by 0.05 dB.
 
 Static linearity
 ----------------
 
-The model's DNL and INL come from a noiseless ramp from -0.92 to 0.92 V at 16 frames an LSB, so they resolve 1/16 LSB. The figure is from the CI run at tt_1p20V_27C with no mismatch. The largest steps, 0.22 LSB, sit at the transitions of the 256 group (codes 255 and 767).
+The model's DNL and INL come from a noiseless ramp from -0.92 to 0.92 V at 16 frames an LSB, so they resolve 1/16 LSB. The figure is from the same model run at tt_1p20V_27C with no mismatch. The largest step is 0.18 LSB.
 
 .. image:: model_linearity.png
 
@@ -120,12 +125,12 @@ The extracted comparator's delay from its CLK pin to Q, against the differential
 Crossings
 ---------
 
-Each block's shortest bench ran once outside CI at slow and at fast devices hot at low supply, and at slow devices with bcs passives and fast devices with wcs passives. Every row that these benches feed was met at every crossing. The slowest comparator was 1.58 ns (ss with bcs passives) and the largest switch device voltage 1.44 V (ff with wcs passives). doc/crossings.rst holds every figure with its run.
+Each block's shortest bench ran once outside CI at slow and at fast devices hot at low supply, and at slow devices with bcs passives and fast devices with wcs passives, on the schematic core with the extracted comparator, before the other leaves were drawn; they have not been run again on the extracted core. Every row that these benches feed was met at every crossing. The slowest comparator was 1.58 ns (ss with bcs passives) and the largest switch device voltage 1.44 V (ff with wcs passives). doc/crossings.rst holds every figure with its run.
 
 Power
 -----
 
-The power bench runs reset and two frames at tt_1p20V_27C with the controller synthesized onto sg13g2_stdcell at transistor level (242 cells), and averages over both frames. The lane draws 0.351 mW from VDD, the clock buffer included, and 0.011 mW from VREF, 0.362 mW in all against the 1.0 mW limit. Both frames had one VALID pulse and ten comparator pulses (row power_frames). The sampler bench gives 5.9 uW for both switches at tt_1p20V_27C, and one comparator with its clock buffer draws 41 uW in the cmp_delay bench there.
+The power bench runs reset and two frames at tt_1p20V_27C on the extracted core with the controller synthesized onto sg13g2_stdcell at transistor level (242 cells), and averages over both frames. The lane draws 0.346 mW from VDD, the clock buffer included, and 0.026 mW from VREF, 0.372 mW in all against the 1.0 mW limit. Both frames had one VALID pulse and ten comparator pulses (row power_frames). The sampler bench gives 5.9 uW for both switches at tt_1p20V_27C, and one comparator with its clock buffer draws 41 uW in the cmp_delay bench there.
 
 Timing
 ------
@@ -142,9 +147,9 @@ Cycle  SAMPLE                           CMP_EN   Plates at the rising edge
 
 The comparator fires about 0.4 ns after each falling edge through sg13g2_dlygate4sd3_1, and DATA and VALID change at the rising edge that starts cycle 0. In the whole-circuit benches the controller's outputs reach the analog side 1.0 ns after the clock edge, the launch delay of the architecture's timing budget.
 
-CMP_EN reaches the comparator's clock gate through a latch that is transparent only while the delayed clock is high, so the gate cannot fire a runt evaluation whatever the launch delay. Two convert runs outside CI at tt_1p20V_27C showed it, one with the shortest launch of the kit's fast Liberty (0.106 ns, sg13g2_dfrbpq_1 from clock to Q at its smallest load, followed by the transistor-level sg13g2_buf_2 of the co-simulation) and one with 1.0 ns. Each gave ten comparator pulses in every one of its sixteen frames and sixteen good frames, at 150 MHz and at 200 MHz, with the switches opening 3.57 ns and 2.68 ns before the MSB comparison at 150 MHz.
+CMP_EN reaches the comparator's clock gate through a latch that is transparent only while the delayed clock is high, so the gate cannot fire a runt evaluation whatever the launch delay. Two convert runs outside CI at tt_1p20V_27C on the schematic core showed it, one with the shortest launch of the kit's fast Liberty (0.106 ns, sg13g2_dfrbpq_1 from clock to Q at its smallest load, followed by the transistor-level sg13g2_buf_2 of the co-simulation) and one with 1.0 ns. Each gave ten comparator pulses in every one of its sixteen frames and sixteen good frames, at 150 MHz and at 200 MHz, with the switches opening 3.57 ns and 2.68 ns before the MSB comparison at 150 MHz.
 
-The controller's flow run gives the outputs to the analog side a launch of 0.30 ns at the fast corner and 0.93 ns at the slow corner, clock tree included, so the 1.0 ns of the whole-circuit benches holds. The convert bench ran outside CI at tt_1p20V_27C with both launches at 150 and 200 MHz. All four runs gave sixteen good frames, each with ten comparator pulses, and the switches opened 3.38, 2.76, 2.56 and 1.92 ns before the MSB comparison (0.30 and 0.93 ns at 150 MHz, then at 200 MHz).
+The controller's flow run gives the outputs to the analog side a launch of 0.30 ns at the fast corner and 0.93 ns at the slow corner, clock tree included, so the 1.0 ns of the whole-circuit benches holds. The convert bench ran outside CI at tt_1p20V_27C on the schematic core with both launches at 150 and 200 MHz. All four runs gave sixteen good frames, each with ten comparator pulses, and the switches opened 3.38, 2.76, 2.56 and 1.92 ns before the MSB comparison (0.30 and 0.93 ns at 150 MHz, then at 200 MHz).
 
 In test mode the plates hold, from cycle 3 to cycle 11, the state in which a normal conversion tests the edge below TM_CODE, and the nine decisions on the held code appear on BIT in cycles 4 to 11 and in cycle 0 of the next frame.
 
@@ -207,26 +212,25 @@ The leaves of one lane take 32,890 um2, three fifths of it the reference decoupl
 CPU time of the benches
 -----------------------
 
-The table is built from the final CI run of this revision, from a clean clone with an empty HOME on eight cores. The time of a deck is ngspice's analysis time of one run at tt_1p20V_27C from the run's log, and the time of a command bench (model, agreement, logic, flow) is the wall time of its run folder, both taken while eight runs shared the eight cores, so they read longer than on an idle machine. The offset bench's time is from a run of its sixteen samples outside CI (4 CPU minutes), because its log holds the time of its last trial only.
+The table is built from one CI run of ``make test`` from a clean clone with an empty HOME, pinned to two cores (taskset) of an eight-core machine, on the revision before the 768 sweep was re-centred, which kept its frame count. The time of a deck is ngspice's analysis time from each run's log. The time of a command bench is the CPU time that its block runs log, plus its model runs, which take under half a minute. The wall time of the whole run was 112 minutes, of which the lane's spec check took 96 and its fault phase 11.
 
-============================ =============== ============= ========== =========================================
-Bench                        Planned a run   Measured      Runs in CI Note
-============================ =============== ============= ========== =========================================
-convert                      8 min           6.8 min       11         three corners, 200 MHz, 5 samples
-sampler                      4 min           7.9 min       3          with the comparator on the top plates
-cmp_delay                    1 min           2 s           3
-cmp_noise                    1 min           1 s           3          three analyses and a .noise
-cmp_offset                   1 min           15 s          16         samples, 22 trials each
-testmode                     8 min           10.2 min      3          30 frames, the longest single run
-power                        15 min          10.1 min      1          two frames
-model                        3 min           1.9 min       8          three corners and 5 samples
-agreement                    12 min          7.6 min       3          block runs and the 16 frames on transistors
-logic                        1 min           5 s           1
-flow                         10 min          1.6 min       1          one thread
-fault array_group_short      (model)         1.5 min       3          after the spec check
-fault test_plates_swapped    (logic)         5 s           1
-fault pair_width_typo        (cmp_noise)     1 s           3
-comparator.toml              none            under 1 min   1          DRC, LVS, cmp_delay at 3 corners, 2 faults
-============================ =============== ============= ========== =========================================
+============================ ====== =============== ============== =========================================
+Bench                        Runs   A run, largest  All runs       Note
+============================ ====== =============== ============== =========================================
+convert                      11     7.3 min         74.1 min       three corners, 200 MHz, 5 samples
+testmode_768                 3      8.9 min         23.6 min       18 frames, the longest single run
+testmode                     3      5.8 min         17.4 min       16 frames
+sampler                      3      3.1 min         8.7 min        16 frames on the extracted core
+power                        1      7.2 min         7.2 min        two frames, synthesized controller
+model                        8      3.0 min         about 22 min   block runs 2.3 to 3.0 min, three corners and 5 samples
+agreement                    3      9.0 min         about 26 min   block runs and the convert deck (5.7 to 6.0 min)
+cmp_delay, noise, offset     22     under 0.1 min   0.3 min        cmp_offset: 16 samples
+logic, flow                  2      1.7 min         1.8 min        flow on one thread
+fault array_lines_swapped    3      3.0 min         about 9 min    model bench
+two other faults             4      under 0.1 min   0.2 min        pair_width_typo, test_plates_swapped
+bootstrap.toml               3      1.6 min         4.5 min        12-frame sampler deck, DRC 1.6 min
+four other leaves            12     under 0.1 min   under 1 min    cdac, comparator, plate_driver, vref_decap
+build and pytest                                    about 1.5 min
+============================ ====== =============== ============== =========================================
 
-The spec check of signoff/guibisar.toml took 1447 s of wall time, and its fault phase 182 s. The whole run took 1654 s (27.6 minutes), within the 30 minutes aimed at. A second run on the final commit, after a tidy-up of the model bench's code, printed the same value for every row and took 1511 s (25.2 minutes). The testmode and sampler runs are still over their planned budgets, and they are the first candidates to shorten if CI grows.
+The whole run used about 200 CPU minutes, over the 180 planned, and no single run took more than 10 minutes. The convert bench takes three eighths of it. Its decks and the test-mode decks take an 80 ps largest step, because a convert run at ss_1p08V_m20C gave the same codes as with 40 ps, and 40 ps the same as 20 ps at tt_1p20V_27C, which cut the convert run by about a fifth. A 30-frame 768 sweep, tried for the edge at ff_1p32V_85C, took 13 minutes and was replaced by the 18-frame sweep centred on the measured edges.

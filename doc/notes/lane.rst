@@ -32,3 +32,12 @@ Top-plate load above its budget
 -------------------------------
 
 The resized comparator has twice the input pair width, and its drawn wiring adds to the top plates as well, so the fitted gain rose from 1.014 to 1.018 codes per LSB to 1.022 at ss_1p08V_m20C, 1.025 at tt_1p20V_27C and 1.027 at ff_1p32V_85C (convert runs with the extracted comparator). The top-plate parasitics are now about 2.4% of the array against the architecture's 2%, and codes clip beyond about plus and minus 0.877 V at ff. The best-fit line removes the gain error, and every DC input stays within 0.85 V, so no row moves. The convert probes and the testmode sweep are placed from these gains, and the stimulus notes say how to update them. The wider pair was kept because it carries the smaller offset shift of the comparator notes.
+
+The drawn core
+--------------
+
+With every leaf drawn and extracted, the top-plate parasitics rose to about 5% of the array: the array's own TOP to VSS is 33.6 fF (cdac_caps at tt_1p20V_27C), and the switch's and comparator's drawn wiring add to their devices. The fitted gain is 1.040 at ss_1p08V_m20C, 1.044 at tt_1p20V_27C and 1.049 at ff_1p32V_85C (convert, extracted core), 0.1% inside the 5% that the convert measurement accepts for a best-fit line at ff_1p32V_85C, and codes clip beyond about 0.86 V. The convert probes and the test-mode sweeps are placed from these runs.
+
+The drawn switch carries 0.22 to 0.27% of its input's move onto the held plate. The convert deck moves the input halfway through each conversion, so the codes beside 128 and 896 move by up to 1.8 LSB at ff_1p32V_85C, and the model, until it took the feedthrough, differed from the transistors by 2 LSB at tt_1p20V_27C. A cancelling dummy switch fixed both but raised the gain beyond 5% (the switch notes). The model now carries the feedthrough, and agrees with the transistors at ss_1p08V_m20C and within one code at tt_1p20V_27C. At ff_1p32V_85C the probe pair beside 896 sits where the 128-unit decision is taken on a residue of under 0.1 LSB, the transistors and the model take it opposite ways, and the next frame's input, arriving through the feedthrough, carries the codes 3 apart. model_agreement is open there, with the model's residue at 0.19 LSB.
+
+The extracted core costs CPU: a convert run takes 5.7 to 7.3 minutes of analysis even with the 80 ps largest step. A CI run pinned to two cores took 112 minutes and about 200 CPU minutes (the datasheet's CPU table), over the 180 planned.

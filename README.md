@@ -24,42 +24,48 @@ It runs on sg13_lv devices from 1.08 to 1.32 V over -20 to 85 C, from a 0.9 V re
 
 ## Results
 
-Every figure below comes from one CI run of `signoff run` on signoff/guibisar.toml and signoff/comparator.toml, at the worst of the three corners unless the row names one corner. The comparator and its clock buffer are drawn in Magic and simulated extracted in every bench. The other blocks are schematics (xschem leaves, hand-written adc_core with estimated wire loads, kit models). The model rows come from the real-number SystemVerilog model, whose parameters are measured by block runs on the same netlists at the same corner, with no mismatch at the three corners.
+Every figure below comes from the CI run of `signoff run` on signoff/guibisar.toml and on each leaf's configuration, at the worst of the three corners unless the row names one corner. Every leaf of adc_core is drawn in Magic (comparator with its clock buffer, bootstrapped switch, array, plate driver unit, reference decoupling), and every lane bench simulates all of them extracted (capacitance only). The wiring between the leaves is an estimated load in the hand-written adc_core, the kit's standard cells (clock and test buffers, the delay cell, the synthesized controller of the power bench) are simulated from their SPICE netlists, and the controller of the other whole-lane benches is its RTL co-simulated. "Extracted core" below means all of this. The model rows come from the real-number SystemVerilog model, whose parameters are measured by block runs on the extracted core at the same corner, with no mismatch at the three corners.
 
 | Row | Limit | Value | Worst corner | From | Run |
 |---|---|---|---|---|---|
-| function_typical | 16 good frames | 16 | tt_1p20V_27C | schematic, extracted comparator | convert |
-| function | 16 good frames | 16 at every corner | all three | schematic, extracted comparator | convert |
-| dc_linearity | at most 2 LSB | 0.29 LSB | ss_1p08V_m20C | schematic, extracted comparator | convert |
-| dc_linearity_mismatch | at most 2 LSB, 5 samples | 0.87 LSB | tt_1p20V_27C, sample 2 | schematic, extracted comparator | convert, fixed seeds |
-| sampler_sfdr | at least 62 dBc | 88.8 dBc | ss_1p08V_m20C | schematic | sampler |
-| comparator_delay | at most 1.8 ns | 1.62 ns | ss_1p08V_m20C | extracted | cmp_delay, in both configurations |
-| comparator_noise | at most 0.35 LSB | 0.25 LSB (0.45 mV) | ff_1p32V_85C | extracted, .noise estimate with reset kT/C | cmp_noise |
-| power | at most 1.0 mW | 0.362 mW | tt_1p20V_27C | schematic, extracted comparator, synthesized controller | power |
-| testmode_msb | at most 1 LSB | 0 LSB, resolved to 0.125 LSB | all three | schematic, extracted comparator | testmode |
-| model_sndr | at least 54 dB | 58.6 dB (SFDR 73.5 dB, ENOB 9.44) | ff_1p32V_85C | model, parameters from the schematic with the extracted comparator | model |
-| model_agreement | at most 1 LSB | 1 LSB (0 at ss and ff) | tt_1p20V_27C | model against schematic with extracted comparator | agreement |
+| function_typical | 16 good frames | 16 | tt_1p20V_27C | extracted core | convert |
+| function | 16 good frames | 16 at every corner | all three | extracted core | convert |
+| dc_linearity | at most 2 LSB | 1.81 LSB | ff_1p32V_85C | extracted core | convert |
+| dc_linearity_mismatch | at most 2 LSB, 5 samples | **open**: 0.91 LSB in sample 1; samples 2 to 5 refused, their probes not straddling (codes within 1.82 LSB of their lines) | tt_1p20V_27C | extracted core | convert, fixed seeds |
+| sampler_sfdr | at least 62 dBc | 89.4 dBc | ss_1p08V_m20C | extracted core | sampler |
+| comparator_delay | at most 1.8 ns | 1.61 ns | ss_1p08V_m20C | extracted comparator | cmp_delay, in both configurations |
+| comparator_noise | at most 0.35 LSB | 0.25 LSB (0.45 mV) | ff_1p32V_85C | extracted comparator, .noise estimate with reset kT/C | cmp_noise |
+| power | at most 1.0 mW | 0.372 mW | tt_1p20V_27C | extracted core, synthesized controller | power |
+| testmode_msb | at most 1 LSB | 0 LSB, resolved to 0.25 LSB | all three | extracted core | testmode |
+| model_sndr | at least 54 dB | 57.1 dB (SFDR 73.8 dB, ENOB 9.19) | ff_1p32V_85C | model, parameters from the extracted core | model |
+| model_agreement | at most 1 LSB | **open**: 3 LSB (1 at tt, 0 at ss); the model within 0.19 LSB of input of the transistors' code | ff_1p32V_85C | model against the extracted core | agreement |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL with the model, Icarus | logic |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 0.074 ns, 0.167 ns | slow (setup), fast (hold) | stock OpenROAD flow, 5% derate | flow |
-| model_sndr_stretch (stretch) | at least 57 dB | 58.6 dB | ff_1p32V_85C | model | model |
-| fast_clock (stretch) | 16 good frames at 200 MHz | 16 at every corner | all three | schematic, extracted comparator | convert |
+| model_sndr_stretch (stretch) | at least 57 dB | 57.1 dB | ff_1p32V_85C | model | model |
+| fast_clock (stretch) | 16 good frames at 200 MHz | 16 at every corner | all three | extracted core | convert |
 
 The project adds rows of its own:
 
 | Row | Limit | Value | Worst corner | From | Run |
 |---|---|---|---|---|---|
-| comparator_offset_shift | at most 1.76 mV rms, 16 samples | 1.10 mV rms | tt_1p20V_27C | extracted | cmp_offset, fixed seeds |
-| switch_stress | at most 1.5 V | 1.44 V | ff_1p32V_85C | schematic | sampler |
-| power_frames | 0 frames | 0 | tt_1p20V_27C | schematic, extracted comparator, synthesized controller | power |
-| model_sndr_mismatch | at least 54 dB, 5 samples | 58.7 dB, largest DNL 0.73 LSB, no missing code | tt_1p20V_27C, sample 4 (DNL sample 2) | model with each sample's measured steps and offsets | model, fixed seeds |
+| comparator_offset_shift | at most 1.76 mV rms, 16 samples | 1.31 mV rms | tt_1p20V_27C | extracted comparator | cmp_offset, fixed seeds |
+| switch_stress | at most 1.5 V | 1.42 V | ff_1p32V_85C | extracted core | sampler |
+| power_frames | 0 frames | 0 | tt_1p20V_27C | extracted core, synthesized controller | power |
+| model_sndr_mismatch | at least 54 dB, 5 samples | 57.3 dB | tt_1p20V_27C, sample 3 | model with each sample's measured steps, offsets and feedthrough | model, fixed seeds |
+| testmode_768 | at most 1 LSB | 0 LSB, resolved to 0.5 LSB | all three | extracted core | testmode_768 |
+| cdac_step_error | at most 0.25 LSB | 0.044 LSB | all three | extracted array alone | cdac_caps, in signoff/cdac.toml |
+| plate_settling | at most 1.2 ns | 0.93 ns | ss_1p08V_m20C | extracted driver on the extracted array | plate_settling, in signoff/plate_driver.toml |
+| decap_ratio | 0.98 to 1.10 | 1.003 to 1.004 | all three | extracted against schematic | decap, in signoff/vref_decap.toml |
 
-The drawn comparator alone (signoff/comparator.toml) passes DRC and LVS, resolves 1 mV in 1.62 ns at ss_1p08V_m20C, and ends in SIGNOFF PASS. The project's own rule script finds every N+ area within 5.75 um of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation. Every block's shortest bench also ran outside CI at the crossings of the specification's ranges, and every row held there (doc/crossings.rst).
+The drawn leaves each end in SIGNOFF PASS in their own configurations (comparator, bootstrap, cdac, plate_driver, vref_decap): DRC clean, LVS matched, their own row met at every corner on the extracted netlist, and their planted layout fault caught. The project's own rule script finds every N+ area of every drawn leaf within reach of a substrate tie (LU.b, 20 um) and no wide-metal spacing violation.
 
-Every row of the specification is measured and met, `signoff/pending` is empty, and both configurations end in SIGNOFF PASS. The three planted faults of signoff/guibisar.toml (a pair width typed a tenth, a short array group, test-mode plates swapped) each fail their row, and the whole CI run took 27.6 minutes on eight cores (25.2 minutes on the final commit, with the same value for every row).
+The lane's configuration ends in SIGNOFF OPEN. Two rows stand in `signoff/pending` with their figures. model_agreement misses at ff_1p32V_85C by two codes at a decision that the transistors and the model take within 0.19 LSB of each other, which the switch's input feedthrough then carries on; three attempts are recorded in the design notes. dc_linearity_mismatch is refused in four of five samples because the sample's offset moves the transitions past the convert probes, which the measurement now checks (review finding R26); probes placed for each sample are not built. The three planted faults of signoff/guibisar.toml (a pair width typed a tenth, test-mode plates swapped, two array lines swapped) each fail their row.
+
+The CI run, pinned to two cores of an eight-core machine from a clean clone with an empty HOME, took 112 minutes of wall time and about 200 CPU minutes, over the 180 CPU minutes planned; the datasheet's CPU table gives every bench.
 
 ![Transfer curve](doc/transfer.png)
 
-The figure shows the sixteen codes of the convert bench at tt_1p20V_27C, with each code's error from the best-fit line. The datasheet in `doc/datasheet.rst` gives the per-corner figures, the model's spectrum and code density, the comparator's delay against its input, the power split, the controller's checks and flow figures, and the CPU time of each bench. `doc/comparator_layout.png` shows the drawn comparator.
+The figure shows the sixteen codes of the convert bench at tt_1p20V_27C (extracted core; drawn by `make`), with each code's error from the best-fit line. The datasheet in `doc/datasheet.rst` gives the per-corner figures, the model's spectrum and code density, the comparator's delay against its input, the power split, the controller's checks and flow figures, and the CPU time of each bench. The datasheet's layout section shows every drawn leaf with its area.
 
 ## Using it
 

@@ -3,7 +3,7 @@ guibisar datasheet
 
 guibisar converts a differential input of 1.8 V peak to peak around 0.55 V into a 10-bit offset-binary code at 12.5 MS/s from a 150 MHz bit clock. The input is sampled on the top plates of two 512-unit cap_cmim arrays by bootstrapped NMOS switches. The MSB is decided on the sampled charge, the next step raises the lower side's 256-unit group, and every later step lowers the higher side's next group, so the comparator's common mode returns to the sampled value for the final bits.
 
-Every figure on this page is from the CI run of this revision (``signoff run`` on signoff/guibisar.toml and on each leaf's configuration), unless it names another run. Every leaf of adc_core is drawn in Magic and simulated extracted (capacitance only): the comparator with its clock buffer, the bootstrapped switch, the array, the plate driver unit and the reference decoupling. The wiring between the leaves is an estimated load in the hand-written adc_core, the kit's standard cells are simulated from their SPICE netlists, and the controller of the whole-lane benches is its RTL co-simulated, except in the power bench, which runs it synthesized at transistor level. "Extracted core" on this page means all of this. The spectrum, the code density and the controller's bench use the real-number model, whose parameters come from block runs on the extracted core at the same corner (the model notes).
+Every figure on this page is from the final CI run of this revision (``signoff run`` on signoff/guibisar.toml and on each leaf's configuration), unless it names another run. Every leaf of adc_core is drawn in Magic and simulated extracted (capacitance only): the comparator with its clock buffer, the bootstrapped switch, the array, the plate driver unit and the reference decoupling. The wiring between the leaves is an estimated load in the hand-written adc_core, the kit's standard cells are simulated from their SPICE netlists, and the controller of the whole-lane benches is its RTL co-simulated, except in the power bench, which runs it synthesized at transistor level. "Extracted core" on this page means all of this. The spectrum, the code density and the controller's bench use the real-number model, whose parameters come from block runs on the extracted core at the same corner (the model notes).
 
 Ports of adc_core
 -----------------
@@ -51,7 +51,7 @@ largest switch device voltage  1.5 V           1.28           1.16           1.4
 comparator delay, 1 mV         1.8 ns          0.93           1.61           0.82
 comparator noise (.noise)      0.35 LSB        0.20           0.16           0.25
 test-mode MSB shift            1 LSB           0              0              0
-test-mode shift at 768         1 LSB           0              0              0
+test-mode shift at 768         1 LSB           0              0.47           0
 highest top plate (convert)    1.0 V           0.974          0.974          0.975
 lowest top plate (convert)     0.1 V           0.081          0.082          0.091
 input feedthrough (model run)  printed         0.24%          0.22%          0.27%
@@ -212,7 +212,7 @@ The leaves of one lane take 32,890 um2, three fifths of it the reference decoupl
 CPU time of the benches
 -----------------------
 
-The table is built from one CI run of ``make test`` from a clean clone with an empty HOME, pinned to two cores (taskset) of an eight-core machine, on the revision before the 768 sweep was re-centred, which kept its frame count. The time of a deck is ngspice's analysis time from each run's log. The time of a command bench is the CPU time that its block runs log, plus its model runs, which take under half a minute. The wall time of the whole run was 112 minutes, of which the lane's spec check took 96 and its fault phase 11.
+The table is built from one CI run of ``make test`` from a clean clone with an empty HOME, pinned to two cores (taskset) of an eight-core machine, on the revision before the 768 sweep was re-centred, which kept its frame count. The final CI run, on eight cores, printed the same value for every row that both runs measured, and the re-centred 768 sweep took 8.5 to 8.6 minutes a run there. That run took 42 minutes of wall time in all. The time of a deck is ngspice's analysis time from each run's log. The time of a command bench is the CPU time that its block runs log, plus its model runs, which take under half a minute. The wall time of the whole run was 112 minutes, of which the lane's spec check took 96 and its fault phase 11.
 
 ============================ ====== =============== ============== =========================================
 Bench                        Runs   A run, largest  All runs       Note

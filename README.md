@@ -52,7 +52,7 @@ The project adds rows of its own:
 | switch_stress | at most 1.5 V | 1.42 V | ff_1p32V_85C | extracted core | sampler |
 | power_frames | 0 frames | 0 | tt_1p20V_27C | extracted core, synthesized controller | power |
 | model_sndr_mismatch | at least 54 dB, 5 samples | 57.3 dB | tt_1p20V_27C, sample 3 | model with each sample's measured steps, offsets and feedthrough | model, fixed seeds |
-| testmode_768 | at most 1 LSB | 0 LSB, resolved to 0.5 LSB | all three | extracted core | testmode_768 |
+| testmode_768 | at most 1 LSB | 0.47 LSB, resolved to 0.5 LSB | ss_1p08V_m20C | extracted core | testmode_768 |
 | cdac_step_error | at most 0.25 LSB | 0.044 LSB | all three | extracted array alone | cdac_caps, in signoff/cdac.toml |
 | plate_settling | at most 1.2 ns | 0.93 ns | ss_1p08V_m20C | extracted driver on the extracted array | plate_settling, in signoff/plate_driver.toml |
 | decap_ratio | 0.98 to 1.10 | 1.003 to 1.004 | all three | extracted against schematic | decap, in signoff/vref_decap.toml |
@@ -61,7 +61,7 @@ The drawn leaves each end in SIGNOFF PASS in their own configurations (comparato
 
 The lane's configuration ends in SIGNOFF OPEN. Two rows stand in `signoff/pending` with their figures. model_agreement misses at ff_1p32V_85C by two codes at a decision that the transistors and the model take within 0.19 LSB of each other, which the switch's input feedthrough then carries on; three attempts are recorded in the design notes. dc_linearity_mismatch is refused in four of five samples because the sample's offset moves the transitions past the convert probes, which the measurement now checks (review finding R26); probes placed for each sample are not built. The three planted faults of signoff/guibisar.toml (a pair width typed a tenth, test-mode plates swapped, two array lines swapped) each fail their row.
 
-The CI run, pinned to two cores of an eight-core machine from a clean clone with an empty HOME, took 112 minutes of wall time and about 200 CPU minutes, over the 180 CPU minutes planned; the datasheet's CPU table gives every bench.
+A CI run pinned to two cores of an eight-core machine, from a clean clone with an empty HOME, took 112 minutes of wall time and about 200 CPU minutes, over the 180 CPU minutes planned, and the final CI run on eight cores took 42 minutes; the datasheet's CPU table gives every bench.
 
 ![Transfer curve](doc/transfer.png)
 

@@ -1,8 +1,9 @@
 model parameters: input feedthrough onto the held top plates through the open switches
 
 * The switches sample the common mode, then open, and the inputs swing to the levels of the
-* extreme codes, one up and one down. Each top plate's move is read against its own input's move. The drawn switch couples its input to its
-* output through about 3 fF of interleaved stripes, which a conversion sees as the input moves.
+* extreme codes, one up and one down. Each top plate's move is read against its own input's move.
+* The drawn switch couples its input to its output through about 3 fF of interleaved stripes,
+* which a conversion sees as the input moves.
 
 .param vdd=1.2 vref=0.9
 .param cm=0.55 input_low=0.125 input_high=0.975

@@ -66,6 +66,7 @@ What the model leaves out
 - The steps are read at the end of their cycle. At the decision after the 256-unit step the plate is still up to 130 uV short at tt_1p20V_27C.
 - The comparator's delay, metastability and kickback are not modelled, and its noise is the .noise estimate of the noise bench.
 - The reference, the drivers and the clock are ideal apart from what the steps contain.
+- The feedthrough is one share a side, measured with the positive input rising and the negative one falling. At ff_1p32V_85C the two shares differ by 6% (0.268% and 0.252%, model bench, extracted core), so a move the other way is modelled with the other direction's share.
 - At ss_1p08V_m20C the leakage of a plate above its input is below the simulator's resolution and reads a few fA, sometimes of either sign.
 
 Failures met

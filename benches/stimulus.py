@@ -29,19 +29,33 @@ END_INPUTS = (482.0, 460.0)
 SEARCH_LSB = 0.3
 MSB_SWEEP = tuple(0.25 * step - 0.875 for step in range(8))
 SWEEP_STEP = 0.5
-# normal-mode 768 edges of the extracted core's testmode_768 runs, in LSB: ss, tt, ff
-# The edge lies up to 1.5 LSB below its place on the gain line, so the sweep is centred on
-# the edges themselves and reaches 1 LSB beyond the outermost.
-EDGES_768 = (244.961, 243.961, 242.961)
-SWEEP_MARGIN = 1.0
+# normal-mode 768 edges of the extracted core's testmode_768 runs in LSB, keyed by the corner's supply
+# The edges lie up to 1.5 LSB below their places on the gain line and 2 LSB apart from ss to ff,
+# so the deck centres its sweep on its own corner's edge, which it picks from vdd.
+EDGES_768 = {1.08: 244.961, 1.20: 243.961, 1.32: 242.961}
+SWEEP_768 = tuple(SWEEP_STEP * step for step in range(-2, 3))
+NOMINAL_SUPPLY = 1.20
 
 
-def sweep_768():
-    """Inputs of the 768 sweep, centred between the measured edges and reaching each with margin."""
-    centre = (max(EDGES_768) + min(EDGES_768)) / 2
-    reach = (max(EDGES_768) - min(EDGES_768)) / 2 + SWEEP_MARGIN
-    steps = int(np.ceil(reach / SWEEP_STEP - 1e-9))
-    return tuple(centre + SWEEP_STEP * step for step in range(-steps, steps + 1))
+def edge_768(supply):
+    """Measured 768 edge of the corner whose supply lies nearest, as the deck's vdd choice makes it."""
+    if not min(EDGES_768) - 0.06 <= supply <= max(EDGES_768) + 0.06:
+        raise ValueError(f"no 768 edge is known near a supply of {supply} V")
+    return EDGES_768[min(EDGES_768, key=lambda known: abs(known - supply))]
+
+
+def edge_768_param():
+    """Deck parameter holding the 768 edge, chosen from vdd halfway between the known supplies."""
+    supplies = sorted(EDGES_768)
+    expression = f"{EDGES_768[supplies[-1]]:.3f}"
+    for lower, upper in reversed(list(zip(supplies, supplies[1:]))):
+        expression = f"vdd<{(lower + upper) / 2:.2f} ? {EDGES_768[lower]:.3f} : ({expression})"
+    return f".param edge768={{{expression}}}"
+
+
+def sweep_768(supply=NOMINAL_SUPPLY):
+    """Inputs of the 768 sweep at one corner, centred on its measured edge and reaching 1 LSB either side."""
+    return tuple(edge_768(supply) + step for step in SWEEP_768)
 
 
 def edge_distance(input_lsb):
@@ -75,18 +89,18 @@ def convert_frames():
     return [frame for pair in zip(high, low) for frame in pair]
 
 
-def testmode_levels(edge):
-    """Inputs in LSB of the sweep across one edge."""
+def testmode_levels(edge, supply=NOMINAL_SUPPLY):
+    """Inputs in LSB of the sweep across one edge at the corner with this supply."""
     if edge == 512:
         return MSB_SWEEP
     if edge == 768:
-        return sweep_768()
+        return sweep_768(supply)
     raise ValueError(f"no testmode sweep for edge {edge}")
 
 
-def testmode_frames(edge):
+def testmode_frames(edge, supply=NOMINAL_SUPPLY):
     """(mode, TM_CODE, input in LSB) of every frame of one edge's testmode deck, in order."""
-    levels = testmode_levels(edge)
+    levels = testmode_levels(edge, supply)
     return [("normal", 0, level) for level in levels] + [("test", edge, level) for level in levels]
 
 
@@ -125,10 +139,18 @@ def convert_block():
 
 def testmode_block(edge):
     frames = testmode_frames(edge)
-    lines = [BEGIN, "* frame, mode, TM_CODE, input in LSB"]
-    for index, (mode, code, level) in enumerate(frames):
-        lines.append(f"* {index:2d} {mode:6s} {code:4d} {level:8.3f}")
-    lines += [f".param vd{index}={{{level:.3f}*lsb}}" for index, (_, _, level) in enumerate(frames)]
+    lines = [BEGIN]
+    if edge == 768:
+        lines += ["* frame, mode, TM_CODE, input in LSB about the corner's own edge", edge_768_param()]
+        steps = SWEEP_768 + SWEEP_768
+        for index, ((mode, code, _), step) in enumerate(zip(frames, steps)):
+            lines.append(f"* {index:2d} {mode:6s} {code:4d} {step:+6.2f}")
+        lines += [f".param vd{index}={{(edge768{step:+.3f})*lsb}}" for index, step in enumerate(steps)]
+    else:
+        lines.append("* frame, mode, TM_CODE, input in LSB")
+        for index, (mode, code, level) in enumerate(frames):
+            lines.append(f"* {index:2d} {mode:6s} {code:4d} {level:8.3f}")
+        lines += [f".param vd{index}={{{level:.3f}*lsb}}" for index, (_, _, level) in enumerate(frames)]
     lines.append(f".param tstop={{t0+{12 * len(frames) + 1}*tclk}}")
     lines += input_sources(len(frames))
     lines.append(pwl("VTM", "tm 0", ["{vdd}" if mode == "test" else "0" for mode, _, _ in frames]))
@@ -154,11 +176,16 @@ def replace_block(text, block):
     return "\n".join(lines[:start] + block + lines[stop + 1:]) + "\n"
 
 
-def deck_inputs(path):
-    """Differential inputs in LSB of the deck's frames, from its vd parameters in frame order."""
+def deck_inputs(path, supply=NOMINAL_SUPPLY):
+    """Differential inputs in LSB of the deck's frames in order, from its vd parameters.
+
+    A parameter written about the 768 edge takes the edge of the corner with this supply.
+    """
     found = {}
-    for match in re.finditer(r"^\.param vd(\d+)=\{(-?[0-9.]+)\*lsb\}\s*$", pathlib.Path(path).read_text(), re.M):
-        found[int(match.group(1))] = float(match.group(2))
+    pattern = r"^\.param vd(\d+)=\{(?:(-?[0-9.]+)|\(edge768([-+][0-9.]+)\))\*lsb\}\s*$"
+    for match in re.finditer(pattern, pathlib.Path(path).read_text(), re.M):
+        index, level, step = match.groups()
+        found[int(index)] = float(level) if level is not None else edge_768(supply) + float(step)
     if not found or sorted(found) != list(range(len(found))):
         raise ValueError(f"{path} has no complete set of vd parameters")
     return [found[index] for index in range(len(found))]

@@ -26,49 +26,34 @@ VRST rst_n 0 PWL(0 0 20n 0 20.1n {vdd})
 VTMC tmc 0 0
 
 * input frames, written by benches/stimulus.py
-* frame, mode, TM_CODE, input in LSB
-*  0 normal    0  241.961
-*  1 normal    0  242.461
-*  2 normal    0  242.961
-*  3 normal    0  243.461
-*  4 normal    0  243.961
-*  5 normal    0  244.461
-*  6 normal    0  244.961
-*  7 normal    0  245.461
-*  8 normal    0  245.961
-*  9 test    768  241.961
-* 10 test    768  242.461
-* 11 test    768  242.961
-* 12 test    768  243.461
-* 13 test    768  243.961
-* 14 test    768  244.461
-* 15 test    768  244.961
-* 16 test    768  245.461
-* 17 test    768  245.961
-.param vd0={241.961*lsb}
-.param vd1={242.461*lsb}
-.param vd2={242.961*lsb}
-.param vd3={243.461*lsb}
-.param vd4={243.961*lsb}
-.param vd5={244.461*lsb}
-.param vd6={244.961*lsb}
-.param vd7={245.461*lsb}
-.param vd8={245.961*lsb}
-.param vd9={241.961*lsb}
-.param vd10={242.461*lsb}
-.param vd11={242.961*lsb}
-.param vd12={243.461*lsb}
-.param vd13={243.961*lsb}
-.param vd14={244.461*lsb}
-.param vd15={244.961*lsb}
-.param vd16={245.461*lsb}
-.param vd17={245.961*lsb}
-.param tstop={t0+217*tclk}
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2} {t0+186*tclk} {vcm+vd15/2} {t0+186*tclk+100p} {vcm+vd16/2} {t0+198*tclk} {vcm+vd16/2} {t0+198*tclk+100p} {vcm+vd17/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2} {t0+186*tclk} {vcm-vd15/2} {t0+186*tclk+100p} {vcm-vd16/2} {t0+198*tclk} {vcm-vd16/2} {t0+198*tclk+100p} {vcm-vd17/2})
-VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
-VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
-VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} 0 {t0+66*tclk} 0 {t0+66*tclk+100p} 0 {t0+78*tclk} 0 {t0+78*tclk+100p} 0 {t0+90*tclk} 0 {t0+90*tclk+100p} 0 {t0+102*tclk} 0 {t0+102*tclk+100p} {vdd} {t0+114*tclk} {vdd} {t0+114*tclk+100p} {vdd} {t0+126*tclk} {vdd} {t0+126*tclk+100p} {vdd} {t0+138*tclk} {vdd} {t0+138*tclk+100p} {vdd} {t0+150*tclk} {vdd} {t0+150*tclk+100p} {vdd} {t0+162*tclk} {vdd} {t0+162*tclk+100p} {vdd} {t0+174*tclk} {vdd} {t0+174*tclk+100p} {vdd} {t0+186*tclk} {vdd} {t0+186*tclk+100p} {vdd} {t0+198*tclk} {vdd} {t0+198*tclk+100p} {vdd})
+* frame, mode, TM_CODE, input in LSB about the corner's own edge
+.param edge768={vdd<1.14 ? 244.961 : (vdd<1.26 ? 243.961 : (242.961))}
+*  0 normal    0  -1.00
+*  1 normal    0  -0.50
+*  2 normal    0  +0.00
+*  3 normal    0  +0.50
+*  4 normal    0  +1.00
+*  5 test    768  -1.00
+*  6 test    768  -0.50
+*  7 test    768  +0.00
+*  8 test    768  +0.50
+*  9 test    768  +1.00
+.param vd0={(edge768-1.000)*lsb}
+.param vd1={(edge768-0.500)*lsb}
+.param vd2={(edge768+0.000)*lsb}
+.param vd3={(edge768+0.500)*lsb}
+.param vd4={(edge768+1.000)*lsb}
+.param vd5={(edge768-1.000)*lsb}
+.param vd6={(edge768-0.500)*lsb}
+.param vd7={(edge768+0.000)*lsb}
+.param vd8={(edge768+0.500)*lsb}
+.param vd9={(edge768+1.000)*lsb}
+.param tstop={t0+121*tclk}
+VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2})
+VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2})
+VTM tm 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} {vdd} {t0+66*tclk} {vdd} {t0+66*tclk+100p} {vdd} {t0+78*tclk} {vdd} {t0+78*tclk+100p} {vdd} {t0+90*tclk} {vdd} {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd})
+VTMC9 tmc9 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} {vdd} {t0+66*tclk} {vdd} {t0+66*tclk+100p} {vdd} {t0+78*tclk} {vdd} {t0+78*tclk+100p} {vdd} {t0+90*tclk} {vdd} {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd})
+VTMC8 tmc8 0 PWL(0 0 {t0+6*tclk} 0 {t0+6*tclk+100p} 0 {t0+18*tclk} 0 {t0+18*tclk+100p} 0 {t0+30*tclk} 0 {t0+30*tclk+100p} 0 {t0+42*tclk} 0 {t0+42*tclk+100p} 0 {t0+54*tclk} 0 {t0+54*tclk+100p} {vdd} {t0+66*tclk} {vdd} {t0+66*tclk+100p} {vdd} {t0+78*tclk} {vdd} {t0+78*tclk+100p} {vdd} {t0+90*tclk} {vdd} {t0+90*tclk+100p} {vdd} {t0+102*tclk} {vdd} {t0+102*tclk+100p} {vdd})
 * end of input frames
 
 Xcontroller clk rst_n tm tmc9 tmc8 tmc tmc tmc tmc tmc tmc tmc tmc q

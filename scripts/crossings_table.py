@@ -6,7 +6,7 @@ import re
 import sys
 
 FIGURES = {
-    "sampler": ["sfdr_dbc", "pedestal_mv", "ron_max_ohm", "stress_max_v"],
+    "sampler": ["sfdr_dbc", "pedestal_mv", "stress_max_v"],
     "cmp_delay": ["resolve_ns", "power_uw"],
     "cmp_noise": ["noise_lsb", "reset_noise_mv"],
     "cmp_offset": ["offset_low_mv", "offset_high_mv", "shift_mv"],

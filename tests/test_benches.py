@@ -233,7 +233,7 @@ def synthetic_testmode(edges, deck_edge, drop_edge=None):
     return table
 
 
-CENTRE = (max(stimulus.EDGES_768) + min(stimulus.EDGES_768)) / 2
+CENTRE = stimulus.edge_768(stimulus.NOMINAL_SUPPLY)
 EDGES = {("normal", 512): 0.3, ("test", 512): -0.2, ("normal", 768): CENTRE + 0.3, ("test", 768): CENTRE - 0.4}
 
 

@@ -1,5 +1,8 @@
 """Tests of the benches' input frames and their generator."""
 
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -14,10 +17,10 @@ def test_decks_hold_the_generated_frames():
         assert stimulus.replace_block(text, block) == text, f"run benches/stimulus.py to update {deck.name}"
 
 
-@pytest.mark.parametrize("edge", [512, 768])
-def test_testmode_deck_inputs_follow_the_frame_plan(edge):
-    levels = stimulus.deck_inputs(stimulus.TESTMODE_DECKS[edge])
-    plan = [level for _, _, level in stimulus.testmode_frames(edge)]
+@pytest.mark.parametrize("edge, supply", [(512, 1.2), (768, 1.08), (768, 1.2), (768, 1.32)])
+def test_testmode_deck_inputs_follow_the_frame_plan(edge, supply):
+    levels = stimulus.deck_inputs(stimulus.TESTMODE_DECKS[edge], supply)
+    plan = [level for _, _, level in stimulus.testmode_frames(edge, supply)]
     assert levels == pytest.approx(plan, abs=1e-3)
 
 
@@ -41,21 +44,37 @@ def test_sweeps_resolve_both_transitions(deck_edge):
             assert np.diff(levels) == pytest.approx([0.25] * 7)
             assert np.all(levels != 0)
         else:
-            assert np.max(np.diff(levels)) <= 0.5
-            assert np.mean(levels) == pytest.approx(np.mean(stimulus.EDGES_768), abs=0.01)
-            assert levels[0] < min(stimulus.EDGES_768) - 0.9
-            assert levels[-1] > max(stimulus.EDGES_768) + 0.9
+            assert count == 5
+            assert np.diff(levels) == pytest.approx([0.5] * 4)
 
 
-def test_the_768_sweep_widens_with_the_spread_of_edges(monkeypatch):
-    monkeypatch.setattr(stimulus, "EDGES_768", (244.0, 243.5, 243.0))
-    levels = stimulus.sweep_768()
-    assert len(levels) == 7 and levels[0] == pytest.approx(242.0) and levels[-1] == pytest.approx(245.0)
-    monkeypatch.setattr(stimulus, "EDGES_768", (246.0, 243.5, 241.0))
-    levels = stimulus.sweep_768()
-    print("wider sweep:", levels)
-    assert levels[0] < 241.0 - 0.9 and levels[-1] > 246.0 + 0.9
-    assert len(levels) == 15
+@pytest.mark.parametrize("supply, edge", [(1.08, 244.961), (1.2, 243.961), (1.32, 242.961)])
+def test_the_768_sweep_centres_on_its_own_corner(supply, edge):
+    levels = [level for mode, _, level in stimulus.testmode_frames(768, supply) if mode == "normal"]
+    print("768 sweep at", supply, "V:", levels)
+    assert np.mean(levels) == pytest.approx(edge, abs=1e-9)
+    assert levels[0] == pytest.approx(edge - 1.0) and levels[-1] == pytest.approx(edge + 1.0)
+
+
+def test_a_supply_far_from_every_corner_has_no_768_edge():
+    for supply in (0.9, 1.0, 1.4):
+        with pytest.raises(ValueError):
+            stimulus.edge_768(supply)
+
+
+@pytest.mark.parametrize("supply", [1.08, 1.13, 1.15, 1.2, 1.25, 1.27, 1.32])
+def test_the_deck_picks_the_same_768_edge_as_the_plan(tmp_path, supply):
+    deck = tmp_path / "edge.sp"
+    deck.write_text("edge parameter\n"
+                    f".param vdd={supply}\n"
+                    f"{stimulus.edge_768_param()}\n"
+                    "Vedge edge 0 {edge768}\nRedge edge 0 1k\n"
+                    ".control\nset num_threads=1\nop\nprint v(edge)\nquit\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    found = re.search(r"v\(edge\) = ([-+0-9.eE]+)", result.stdout)
+    assert result.returncode == 0 and found, result.stdout + result.stderr
+    print("deck edge at", supply, "V:", found.group(1))
+    assert float(found.group(1)) == pytest.approx(stimulus.edge_768(supply), abs=1e-6)
 
 
 @pytest.mark.parametrize("edge", [512, 768])

@@ -109,6 +109,7 @@ overrange: build
 	cut -d, -f1-5 $(OVERRANGE_RUN)/frames.csv
 
 # tests: measurement code, the layout rules of every drawn leaf, every configuration, then the open items
+# Each configuration's run is timed, children included, for the datasheet's CPU table.
 test: build
 	$(PYTHON) -m pytest -q tests
 	@for cell in $(DRAWN); do \
@@ -116,8 +117,10 @@ test: build
 	done
 	@status=0; for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  TIMEFORMAT="test: $$config took %R s of wall time and %U s user plus %S s system CPU"; \
+	  time signoff run $$config || status=1; \
 	done; \
+	echo "test: CPU time of the ngspice runs"; $(PYTHON) scripts/cpu_table.py build/signoff || status=1; \
 	echo "test: open items in signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -241,6 +241,17 @@ def judge_frames(time, valid, comparator_clock, data_bits, inputs, sample, edges
     stays low through all, and its code lies within 2 LSB of the plausible
     best-fit line through all frames.
     """
+    return score(read_frames(time, valid, comparator_clock, data_bits, inputs, sample, edges, threshold, frames))
+
+
+def sound(frame):
+    """Whether a frame gave a code from one VALID pulse and ten comparisons with the switches open."""
+    return (frame["code"] is not None and frame["valid_pulses"] == 1 and frame["clock_pulses"] == DECISIONS
+            and frame["sample_margin"] is not None)
+
+
+def read_frames(time, valid, comparator_clock, data_bits, inputs, sample, edges, threshold, frames):
+    """Counts, code, input and switch margin of each frame, unjudged, in the arguments of judge_frames."""
     if len(data_bits) != BITS:
         raise MeasurementError(f"expected {BITS} data bits, got {len(data_bits)}")
     valid_edges = crossings(time, valid, threshold)
@@ -272,7 +283,7 @@ def judge_frames(time, valid, comparator_clock, data_bits, inputs, sample, edges
                 margin = float(clocks_in[0] - falls[-1])
         results.append({"valid_pulses": int(valid_in.size), "clock_pulses": int(clocks_in.size),
                         "code": code, "input_lsb": vin / LSB_V, "sample_margin": margin})
-    return score(results)
+    return results
 
 
 def score(results):
@@ -282,19 +293,17 @@ def score(results):
     comparator pulses and open switches at each. Where any frame lacks them,
     the linearity figure is the full code range, so it fails.
     """
-    sound = [r for r in results
-             if r["code"] is not None and r["valid_pulses"] == 1 and r["clock_pulses"] == DECISIONS
-             and r["sample_margin"] is not None]
+    fitted = [r for r in results if sound(r)]
     for result in results:
         result["good"] = False
-    if len(sound) < 3:
+    if len(fitted) < 3:
         return {"frames": results, "good_frames": 0, "max_error_lsb": float(2**BITS),
                 "slope": float("nan"), "offset_lsb": float("nan"), "plausible": False}
-    line = linearity([r["input_lsb"] for r in sound], [r["code"] for r in sound])
-    for result, error in zip(sound, line["errors_lsb"]):
+    line = linearity([r["input_lsb"] for r in fitted], [r["code"] for r in fitted])
+    for result, error in zip(fitted, line["errors_lsb"]):
         result["error_lsb"] = float(error)
         result["good"] = line["plausible"] and abs(error) <= 2.0
-    max_error = line["max_error_lsb"] if len(sound) == len(results) else float(2**BITS)
+    max_error = line["max_error_lsb"] if len(fitted) == len(results) else float(2**BITS)
     return {"frames": results, "good_frames": sum(int(r["good"]) for r in results),
             "max_error_lsb": max_error, "slope": line["slope"],
             "offset_lsb": line["offset_lsb"], "plausible": line["plausible"]}

@@ -1,10 +1,9 @@
-guibisar convert bench: sixteen DC frames across the range and beside the first transitions
+guibisar convert bench: an offset frame, then sixteen DC frames across the range and beside the first transitions
 
 .param vdd=1.2 vref=0.9 fclk=150e6
 .param tclk={1/fclk} vcm=0.55 lsb={1.8/1024}
 * first rising clock edge after the 20 ns reset
 .param t0={tclk*(floor(20n/tclk-0.5)+1.5)}
-.param tstop={t0+193*tclk}
 * largest time step, where the edges' breakpoints do not bound it
 .param maxstep=80p
 
@@ -17,11 +16,14 @@ VREF vref_source 0 PWL(0 0 1n {vref})
 Rvref vref_source vref 5
 
 * differential input through 50 ohm a side
+* The shift held on Cshift moves every judged frame's input so that the probes stand at their
+* places on the sample's own transfer, and v(inp_source)-v(inn_source) stays the true input.
 Rinp inp_source inp 50
 Rinn inn_source inn 50
 
 * input frames, written by benches/stimulus.py
 * frame, input in LSB, code at the nominal gain, probe
+*  -    22.51   535  offset
 *  0   482.39  1015  end
 *  1  -482.39     8  end
 *  2   460.29   992  end
@@ -38,6 +40,7 @@ Rinn inn_source inn 50
 * 13  -120.48   386  384 +
 * 14   120.48   637  640 -
 * 15  -125.26   381  384 -
+.param vdoffset={22.51*lsb}
 .param vd0={482.39*lsb}
 .param vd1={-482.39*lsb}
 .param vd2={460.29*lsb}
@@ -54,8 +57,17 @@ Rinn inn_source inn 50
 .param vd13={-120.48*lsb}
 .param vd14={120.48*lsb}
 .param vd15={-125.26*lsb}
-VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2})
-VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2})
+.param tlast={t0+204*tclk}
+.param tstop={tlast+tclk}
+VINP inp_level 0 PWL(0 {vcm+vdoffset/2} {t0+12.25*tclk} {vcm+vdoffset/2} {t0+12.25*tclk+100p} {vcm+vd0/2} {t0+18*tclk} {vcm+vd0/2} {t0+18*tclk+100p} {vcm+vd1/2} {t0+30*tclk} {vcm+vd1/2} {t0+30*tclk+100p} {vcm+vd2/2} {t0+42*tclk} {vcm+vd2/2} {t0+42*tclk+100p} {vcm+vd3/2} {t0+54*tclk} {vcm+vd3/2} {t0+54*tclk+100p} {vcm+vd4/2} {t0+66*tclk} {vcm+vd4/2} {t0+66*tclk+100p} {vcm+vd5/2} {t0+78*tclk} {vcm+vd5/2} {t0+78*tclk+100p} {vcm+vd6/2} {t0+90*tclk} {vcm+vd6/2} {t0+90*tclk+100p} {vcm+vd7/2} {t0+102*tclk} {vcm+vd7/2} {t0+102*tclk+100p} {vcm+vd8/2} {t0+114*tclk} {vcm+vd8/2} {t0+114*tclk+100p} {vcm+vd9/2} {t0+126*tclk} {vcm+vd9/2} {t0+126*tclk+100p} {vcm+vd10/2} {t0+138*tclk} {vcm+vd10/2} {t0+138*tclk+100p} {vcm+vd11/2} {t0+150*tclk} {vcm+vd11/2} {t0+150*tclk+100p} {vcm+vd12/2} {t0+162*tclk} {vcm+vd12/2} {t0+162*tclk+100p} {vcm+vd13/2} {t0+174*tclk} {vcm+vd13/2} {t0+174*tclk+100p} {vcm+vd14/2} {t0+186*tclk} {vcm+vd14/2} {t0+186*tclk+100p} {vcm+vd15/2})
+VINN inn_level 0 PWL(0 {vcm-vdoffset/2} {t0+12.25*tclk} {vcm-vdoffset/2} {t0+12.25*tclk+100p} {vcm-vd0/2} {t0+18*tclk} {vcm-vd0/2} {t0+18*tclk+100p} {vcm-vd1/2} {t0+30*tclk} {vcm-vd1/2} {t0+30*tclk+100p} {vcm-vd2/2} {t0+42*tclk} {vcm-vd2/2} {t0+42*tclk+100p} {vcm-vd3/2} {t0+54*tclk} {vcm-vd3/2} {t0+54*tclk+100p} {vcm-vd4/2} {t0+66*tclk} {vcm-vd4/2} {t0+66*tclk+100p} {vcm-vd5/2} {t0+78*tclk} {vcm-vd5/2} {t0+78*tclk+100p} {vcm-vd6/2} {t0+90*tclk} {vcm-vd6/2} {t0+90*tclk+100p} {vcm-vd7/2} {t0+102*tclk} {vcm-vd7/2} {t0+102*tclk+100p} {vcm-vd8/2} {t0+114*tclk} {vcm-vd8/2} {t0+114*tclk+100p} {vcm-vd9/2} {t0+126*tclk} {vcm-vd9/2} {t0+126*tclk+100p} {vcm-vd10/2} {t0+138*tclk} {vcm-vd10/2} {t0+138*tclk+100p} {vcm-vd11/2} {t0+150*tclk} {vcm-vd11/2} {t0+150*tclk+100p} {vcm-vd12/2} {t0+162*tclk} {vcm-vd12/2} {t0+162*tclk+100p} {vcm-vd13/2} {t0+174*tclk} {vcm-vd13/2} {t0+174*tclk+100p} {vcm-vd14/2} {t0+186*tclk} {vcm-vd14/2} {t0+186*tclk+100p} {vcm-vd15/2})
+Einp inp_source inp_level shift 0 0.5
+Einn inn_source inn_level shift 0 -0.5
+Bshift_estimate shift_estimate 0 V={lsb/1.0440}*(535.00044-(512*v(data9)+256*v(data8)+128*v(data7)+64*v(data6)+32*v(data5)+16*v(data4)+8*v(data3)+4*v(data2)+2*v(data1)+1*v(data0))/{vdd})
+Sshift shift_estimate shift shift_gate 0 shift_switch
+.model shift_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+Cshift shift 0 1p
+Vshift_gate shift_gate 0 PWL(0 0 {t0+12.5*tclk} 0 {t0+12.5*tclk+10p} 1 {t0+12.5*tclk+0.5n} 1 {t0+12.5*tclk+0.5n+10p} 0)
 * end of input frames
 
 * bit clock and reset
@@ -91,8 +103,8 @@ Cq q 0 5f
 .meas tran top_min_v param='min(top_p_min,top_n_min)'
 
 * residue of the last frame, just before its plates return
-.meas tran residue_p find v(xcore.topp) at={t0+192*tclk-0.3n}
-.meas tran residue_n find v(xcore.topn) at={t0+192*tclk-0.3n}
+.meas tran residue_p find v(xcore.topp) at={tlast-0.3n}
+.meas tran residue_n find v(xcore.topn) at={tlast-0.3n}
 .meas tran residue_mv param='(residue_p-residue_n)*1000'
 
 .control
@@ -100,8 +112,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.xcomparator.clk_eval) v(inp_source) v(inn_source) v(rst_n) v(clk) v(sample)
-wrdata convert.txt v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.xcomparator.clk_eval) v(inp_source) v(inn_source) v(rst_n) v(clk) v(sample)
+linearize v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.xcomparator.clk_eval) v(inp_source) v(inn_source) v(rst_n) v(clk) v(sample) v(xcore.topp) v(xcore.topn)
+wrdata convert.txt v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.xcomparator.clk_eval) v(inp_source) v(inn_source) v(rst_n) v(clk) v(sample) v(xcore.topp) v(xcore.topn)
 * log the analysis time, then stop, or batch mode runs the analysis a second time
 rusage time
 quit

@@ -35,6 +35,16 @@ SWEEP_STEP = 0.5
 EDGES_768 = (244.961, 243.961, 242.961)
 SWEEP_MARGIN = 1.0
 
+# offset frame ahead of the judged convert frames
+# Its input converts to the centre of code 535 at the nominal gain, 23 LSB above the MSB
+# transition and clear of the transitions of bits 5 to 9 by more than the offsets seen under
+# mismatch, so no large decision is taken on a near-zero residue.
+OFFSET_CODE = 535
+FRAME_CYCLES = 12
+FIRST_STEP_CYCLES = 0.25
+SHIFT_CYCLES = 0.5
+SHIFT_WINDOW = "0.5n"
+
 
 def sweep_768():
     """Inputs of the 768 sweep, centred between the measured edges and reaching each with margin."""
@@ -75,6 +85,42 @@ def convert_frames():
     return [frame for pair in zip(high, low) for frame in pair]
 
 
+def offset_input():
+    """Input in LSB of the offset frame, at the centre of OFFSET_CODE for the nominal gain."""
+    return clear_of_edges((OFFSET_CODE + 0.5 - 512) / NOMINAL_GAIN)
+
+
+def offset_reference():
+    """Code that the offset frame would read from a converter without offset, before flooring.
+
+    It is rounded to the five decimals that the deck prints, so the deck and the post use one number.
+    """
+    return round(NOMINAL_GAIN * offset_input() + 511.5, 5)
+
+
+def offset_estimate(code):
+    """Offset in codes of the converter whose offset frame read code.
+
+    The code alone places the transfer within one code, and the estimate takes its centre. The
+    top-plate residue adds nothing here, because the comparator's own offset never reaches the
+    plates, and the last decision bounds it only to the same code.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 1023:
+        raise ValueError(f"{code!r} is not a code")
+    return float(code) - offset_reference()
+
+
+def offset_shift(code):
+    """Input move in LSB that brings the probes back onto their places at the nominal gain."""
+    return -offset_estimate(code) / NOMINAL_GAIN
+
+
+def shift_expression():
+    """Deck expression of offset_shift in volts, from the DATA lines of the offset frame's code."""
+    bits = "+".join(f"{1 << bit}*v(data{bit})" for bit in range(9, -1, -1))
+    return f"V={{lsb/{NOMINAL_GAIN:.4f}}}*({offset_reference():.5f}-({bits})/{{vdd}})"
+
+
 def testmode_levels(edge):
     """Inputs in LSB of the sweep across one edge."""
     if edge == 512:
@@ -111,14 +157,51 @@ def input_sources(count):
     return [pwl("VINP", "inp_source 0", plus), pwl("VINN", "inn_source 0", minus)]
 
 
+def convert_sources(count):
+    """PWL inputs of the offset frame and count judged frames, and the held shift added to both.
+
+    The offset frame's input holds until its conversion ends, because the switch's feedthrough
+    would carry the next input's move onto the plates it converts. The first judged input
+    arrives a quarter cycle into its frame, and the shift is sampled half a cycle in, when DATA
+    holds the offset frame's code, both before SAMPLE rises.
+    """
+    first = FRAME_CYCLES
+    sides = []
+    for name, sign in (("inp", "+"), ("inn", "-")):
+        points = [f"0 {{vcm{sign}vdoffset/2}}",
+                  f"{{t0+{first + FIRST_STEP_CYCLES}*tclk}} {{vcm{sign}vdoffset/2}}",
+                  f"{{t0+{first + FIRST_STEP_CYCLES}*tclk+100p}} {{vcm{sign}vd0/2}}"]
+        for frame in range(1, count):
+            change = first + FRAME_CYCLES * frame - 6
+            points.append(f"{{t0+{change}*tclk}} {{vcm{sign}vd{frame - 1}/2}} "
+                          f"{{t0+{change}*tclk+100p}} {{vcm{sign}vd{frame}/2}}")
+        sides.append(f"V{name.upper()} {name}_level 0 PWL({' '.join(points)})")
+    opening = f"t0+{first + SHIFT_CYCLES}*tclk"
+    return sides + [
+        "Einp inp_source inp_level shift 0 0.5",
+        "Einn inn_source inn_level shift 0 -0.5",
+        f"Bshift_estimate shift_estimate 0 {shift_expression()}",
+        "Sshift shift_estimate shift shift_gate 0 shift_switch",
+        ".model shift_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
+        "Cshift shift 0 1p",
+        f"Vshift_gate shift_gate 0 PWL(0 0 {{{opening}}} 0 {{{opening}+10p}} 1 "
+        f"{{{opening}+{SHIFT_WINDOW}}} 1 {{{opening}+{SHIFT_WINDOW}+10p}} 0)",
+    ]
+
+
 def convert_block():
     frames = convert_frames()
-    lines = [BEGIN, "* frame, input in LSB, code at the nominal gain, probe"]
+    count = len(frames)
+    lines = [BEGIN, "* frame, input in LSB, code at the nominal gain, probe",
+             f"*  - {offset_input():8.2f} {OFFSET_CODE:5d}  offset"]
     for index, (level, label) in enumerate(frames):
         code = int(np.floor(NOMINAL_GAIN * level + 512))
         lines.append(f"* {index:2d} {level:8.2f} {code:5d}  {label}")
+    lines.append(f".param vdoffset={{{offset_input():.2f}*lsb}}")
     lines += [f".param vd{index}={{{level:.2f}*lsb}}" for index, (level, _) in enumerate(frames)]
-    lines += input_sources(len(frames))
+    lines.append(f".param tlast={{t0+{FRAME_CYCLES * (count + 1)}*tclk}}")
+    lines.append(".param tstop={tlast+tclk}")
+    lines += convert_sources(count)
     lines.append(END)
     return lines
 

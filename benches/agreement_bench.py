@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import stimulus  # noqa: E402
 from guibisar import decks, measure, model  # noqa: E402
 from model_bench import prepare  # noqa: E402
 
@@ -50,11 +51,14 @@ def main():
     inputs_lsb, transistor = transistor_frames(work)
 
     # Run the model noiseless, because the transistor transient is.
-    print("agreement_bench: the same inputs on the model")
+    # Lead with the offset frame's input, so the first judged frame follows the same input as
+    # on transistors, and drop its code.
+    print("agreement_bench: the offset frame and the same inputs on the model")
     levels = work / "dc_inputs.txt"
-    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in inputs_lsb))
-    modelled = model.run(image, params_file, work, "dc", FRAMES,
-                         {"mode": "dc", "inputs": levels}, noiseless=True)
+    history = np.concatenate(([stimulus.offset_input()], inputs_lsb))
+    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in history))
+    modelled = model.run(image, params_file, work, "dc", FRAMES + 1,
+                         {"mode": "dc", "inputs": levels}, noiseless=True)[1:]
 
     difference = modelled - transistor
 

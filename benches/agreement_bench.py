@@ -43,6 +43,16 @@ def transistor_frames(work):
     return np.array(inputs), np.array(codes)
 
 
+def judged_codes(image, params_file, work, inputs_lsb):
+    """Model codes of the judged frames, run behind the offset frame's input as on transistors."""
+    levels = pathlib.Path(work) / "dc_inputs.txt"
+    history = np.concatenate(([stimulus.offset_input()], inputs_lsb))
+    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in history))
+    codes = model.run(image, params_file, work, "dc", history.size, {"mode": "dc", "inputs": levels},
+                      noiseless=True)
+    return codes[1:]
+
+
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     params_file, image = prepare(work)
@@ -51,14 +61,8 @@ def main():
     inputs_lsb, transistor = transistor_frames(work)
 
     # Run the model noiseless, because the transistor transient is.
-    # Lead with the offset frame's input, so the first judged frame follows the same input as
-    # on transistors, and drop its code.
     print("agreement_bench: the offset frame and the same inputs on the model")
-    levels = work / "dc_inputs.txt"
-    history = np.concatenate(([stimulus.offset_input()], inputs_lsb))
-    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in history))
-    modelled = model.run(image, params_file, work, "dc", FRAMES + 1,
-                         {"mode": "dc", "inputs": levels}, noiseless=True)[1:]
+    modelled = judged_codes(image, params_file, work, inputs_lsb)
 
     difference = modelled - transistor
 

@@ -1,6 +1,8 @@
 """Known-answer tests of the real-number model and its parameter file."""
 
 import copy
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -147,3 +149,16 @@ def test_dc_inputs_beyond_the_bench_table_are_refused(tmp_path):
     levels.write_text("0.0\n" * 16385)
     with pytest.raises(MeasurementError):
         model.run(image, params_file, tmp_path, "dc", 2, {"mode": "dc", "inputs": levels}, noiseless=True)
+
+
+def test_the_agreement_bench_drops_the_offset_frames_code(tmp_path):
+    import sys
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+    from benches import agreement_bench
+
+    codes = np.array([300, 700, 129, 895])
+    params_file = model.write_params(ideal_params(), tmp_path / "model.params")
+    image = model.compile_model(tmp_path)
+    result = agreement_bench.judged_codes(image, params_file, tmp_path, measure.code_centre_lsb(codes))
+    print("judged codes behind the offset frame:", result)
+    assert list(result) == list(codes)

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import stimulus  # noqa: E402
 from guibisar import decks, measure, model  # noqa: E402
 from model_bench import prepare  # noqa: E402
 
@@ -42,6 +43,16 @@ def transistor_frames(work):
     return np.array(inputs), np.array(codes)
 
 
+def judged_codes(image, params_file, work, inputs_lsb):
+    """Model codes of the judged frames, run behind the offset frame's input as on transistors."""
+    levels = pathlib.Path(work) / "dc_inputs.txt"
+    history = np.concatenate(([stimulus.offset_input()], inputs_lsb))
+    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in history))
+    codes = model.run(image, params_file, work, "dc", history.size, {"mode": "dc", "inputs": levels},
+                      noiseless=True)
+    return codes[1:]
+
+
 def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     params_file, image = prepare(work)
@@ -50,11 +61,8 @@ def main():
     inputs_lsb, transistor = transistor_frames(work)
 
     # Run the model noiseless, because the transistor transient is.
-    print("agreement_bench: the same inputs on the model")
-    levels = work / "dc_inputs.txt"
-    levels.write_text("".join(f"{value * measure.LSB_V:.9e}\n" for value in inputs_lsb))
-    modelled = model.run(image, params_file, work, "dc", FRAMES,
-                         {"mode": "dc", "inputs": levels}, noiseless=True)
+    print("agreement_bench: the offset frame and the same inputs on the model")
+    modelled = judged_codes(image, params_file, work, inputs_lsb)
 
     difference = modelled - transistor
 

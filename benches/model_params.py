@@ -155,13 +155,22 @@ def run_leakage(corner, array):
 
 
 def run_feedthrough(corner):
-    """Share of each input's move that reaches its held top plate."""
+    """Own and cross share of each held top plate, from each input stepped alone.
+
+    The positive input steps first and the negative one second, so step 1 gives p's own share
+    and n's cross share, and step 2 the other two.
+    """
     output = simulate(corner, "feedthrough.sp")
-    names = [f"{kind}_{side}_{when}" for side in SIDES for kind in ("in", "top") for when in ("before", "after")]
+    names = [f"{kind}_{side}_{when}{step}" for step in (1, 2) for side in SIDES for kind in ("in", "top")
+             for when in ("before", "after")]
     figures = fit.read_figures(output, names)
-    return {side: fit.feedthrough(figures[f"in_{side}_before"], figures[f"in_{side}_after"],
-                                  figures[f"top_{side}_before"], figures[f"top_{side}_after"])
-            for side in SIDES}
+
+    def share(moved, plate, step):
+        return fit.feedthrough(figures[f"in_{moved}_before{step}"], figures[f"in_{moved}_after{step}"],
+                               figures[f"top_{plate}_before{step}"], figures[f"top_{plate}_after{step}"])
+
+    return {"p": {"own": share("p", "p", 1), "cross": share("n", "p", 2)},
+            "n": {"own": share("n", "n", 2), "cross": share("p", "n", 1)}}
 
 
 def main():
@@ -184,8 +193,9 @@ def main():
     # fit the sampler and the hold
     sampler, instants = run_sampler(corner)
     leakage = run_leakage(corner, array)
-    for side, share in run_feedthrough(corner).items():
-        array[side]["feedthrough"] = share
+    for side, shares in run_feedthrough(corner).items():
+        array[side]["feedthrough"] = shares["own"]
+        array[side]["cross_feedthrough"] = shares["cross"]
 
     params = {
         "corner": corner.name, "temp_c": corner.temp, "vdd": corner.vdd, "vref": corner.vref,
@@ -222,6 +232,7 @@ def main():
         figures[f"leak_above_{side}_per_s"] = leakage[side]["above_per_s"]
         figures[f"leak_below_{side}_per_s"] = leakage[side]["below_per_s"]
         figures[f"feedthrough_{side}_ppm"] = array[side]["feedthrough"] * 1e6
+        figures[f"cross_feedthrough_{side}_ppm"] = array[side]["cross_feedthrough"] * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -14,6 +14,8 @@ SOURCES = ["model/model_params.sv", "model/sampler.sv", "model/cdac.sv", "model/
 SIDES = ("p", "n")
 DECISIONS = 10
 GROUPS = 9
+# largest share of an input's move on a held plate, either sign, as the parameter fit accepts
+FEEDTHROUGH_LIMIT = 0.05
 
 
 def _number(value, key):
@@ -56,9 +58,10 @@ def flatten(params):
             for group, value in enumerate(_list(array, "other_side_v", GROUPS)):
                 pairs[f"array.{side}.cross{group}"] = value if group == GROUPS - 1 else -value
             pairs[f"array.{side}.top_cap_f"] = _number(array["top_cap_f"], "top_cap_f")
-            pairs[f"array.{side}.feedthrough"] = _number(array["feedthrough"], "feedthrough")
-            if not 0 <= pairs[f"array.{side}.feedthrough"] < 1:
-                raise MeasurementError(f"feedthrough of side {side} lies outside 0 to 1")
+            for name in ("feedthrough", "cross_feedthrough"):
+                pairs[f"array.{side}.{name}"] = _number(array[name], name)
+                if not abs(pairs[f"array.{side}.{name}"]) <= FEEDTHROUGH_LIMIT:
+                    raise MeasurementError(f"{name} of side {side} lies beyond {FEEDTHROUGH_LIMIT:g} either way")
             if pairs[f"array.{side}.top_cap_f"] <= 0:
                 raise MeasurementError(f"top-plate capacitance of side {side} is not positive")
             leakage = params["leakage"][side]

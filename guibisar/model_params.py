@@ -191,9 +191,10 @@ INPUT_SWING_MIN_V = 0.1
 
 
 def feedthrough(input_before, input_after, top_before, top_after):
-    """Share of an input's move that reaches its held top plate through the open switch.
+    """Signed share of an input's move that reaches a held top plate.
 
-    A plate that moves against its input, or by more than FEEDTHROUGH_LIMIT of it, is refused.
+    The share is negative where the replica of the other input outweighs the switch's own
+    coupling. A share beyond FEEDTHROUGH_LIMIT either way is refused.
     """
     for value in (input_before, input_after, top_before, top_after):
         if not math.isfinite(value):
@@ -202,6 +203,6 @@ def feedthrough(input_before, input_after, top_before, top_after):
     if abs(swing) < INPUT_SWING_MIN_V:
         raise MeasurementError(f"the input moved only {swing:.3g} V")
     share = (top_after - top_before) / swing
-    if not 0 <= share <= FEEDTHROUGH_LIMIT:
+    if not abs(share) <= FEEDTHROUGH_LIMIT:
         raise MeasurementError(f"the top plate took {share:.4g} of the input's move")
     return share

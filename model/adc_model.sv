@@ -35,10 +35,10 @@ module adc_model (
   sampler #(.SIDE("n"), .SEED(202)) sampler_n (.sample, .vin(vin_n), .slope(slope_n), .held(held_n));
 
   cdac #(.SIDE("p"), .OTHER("n")) array_p (
-    .sample, .clk, .plates(dac_p), .other_plates(dac_n), .held(held_p), .vin(vin_p), .top(top_p)
+    .sample, .clk, .plates(dac_p), .other_plates(dac_n), .held(held_p), .vin(vin_p), .vin_other(vin_n), .top(top_p)
   );
   cdac #(.SIDE("n"), .OTHER("p")) array_n (
-    .sample, .clk, .plates(dac_n), .other_plates(dac_p), .held(held_n), .vin(vin_n), .top(top_n)
+    .sample, .clk, .plates(dac_n), .other_plates(dac_p), .held(held_n), .vin(vin_n), .vin_other(vin_p), .top(top_n)
   );
 
   comparator #(.SEED(303)) comparator (.clk, .en(cmp_en), .inp(top_p), .inn(top_n), .q(decision));

@@ -12,6 +12,7 @@ module cdac #(
   input  logic [8:0] other_plates,
   input  real        held,
   input  real        vin,
+  input  real        vin_other,
   output real        top
 );
 
@@ -21,7 +22,9 @@ module cdac #(
   real        leak_below;
   real        droop;
   real        feedthrough;
+  real        cross_feedthrough;
   real        held_vin;
+  real        held_vin_other;
   real        last_time;
   logic [8:0] held_plates;
   logic [8:0] held_other;
@@ -34,9 +37,11 @@ module cdac #(
     leak_above = model_params::get($sformatf("leakage.%s.above_per_s", SIDE));
     leak_below = model_params::get($sformatf("leakage.%s.below_per_s", SIDE));
     feedthrough = model_params::get($sformatf("array.%s.feedthrough", SIDE));
+    cross_feedthrough = model_params::get($sformatf("array.%s.cross_feedthrough", SIDE));
     droop = 0.0;
     last_time = 0.0;
     held_vin = 0.0;
+    held_vin_other = 0.0;
     held_plates = 9'b0_1111_1111;
     held_other = 9'b0_1111_1111;
   end
@@ -47,6 +52,7 @@ module cdac #(
     held_plates = plates;
     held_other = other_plates;
     held_vin = vin;
+    held_vin_other = vin_other;
     droop = 0.0;
     last_time = $realtime;
   end
@@ -67,14 +73,14 @@ module cdac #(
   end
 
   // Add each group's step to the held charge
-  // The other side's steps reach this plate through the comparator's input devices, and the
-  // input's move since the hold reaches it through the open switch.
-  always @(sample or plates or held_plates or other_plates or held_other or held or droop or vin) begin
+  // The other side's steps reach this plate through the comparator's input devices. Both inputs'
+  // moves since the hold reach it through the open switch and the replica fed from the other input.
+  always @(sample or plates or held_plates or other_plates or held_other or held or droop or vin or vin_other) begin
     real level;
     if (sample) begin
       level = vin;
     end else begin
-      level = held + droop + feedthrough * (vin - held_vin);
+      level = held + droop + feedthrough * (vin - held_vin) + cross_feedthrough * (vin_other - held_vin_other);
       for (int group = 0; group < 9; group++)
         level = level + step[group] * (real'(plates[group]) - real'(held_plates[group]))
                 + coupling[group] * (real'(other_plates[group]) - real'(held_other[group]));

@@ -15,7 +15,7 @@ UNIT_V = 0.9 / 512
 def ideal_params(attenuation=1.0, offset_v=0.0):
     side = {"poly": [0.55, 1.0, 0.0, 0.0], "slope": [0.0, 0.0], "residue_rms_v": 0.0}
     array = {"step_v": [UNIT_V * 2**group * attenuation for group in range(9)], "top_cap_f": 1.1e-12,
-             "other_side_v": [0.0] * 9, "feedthrough": 0.0}
+             "other_side_v": [0.0] * 9, "feedthrough": 0.0, "cross_feedthrough": 0.0}
     leakage = {"above_per_s": 0.0, "below_per_s": 0.0}
     return {"corner": "tt_1p20V_27C", "temp_c": 27.0, "vdd": 1.2, "vref": 0.9, "seed": None, "cm_v": 0.55,
             "sampler": {"p": copy.deepcopy(side), "n": copy.deepcopy(side)},
@@ -80,6 +80,20 @@ def test_feedthrough_adds_the_next_frames_input_move(tmp_path, order):
     assert list(result) == [first + shift, second]
 
 
+@pytest.mark.parametrize("own, cross, shift", [(0.01, 0.01, 0), (0.0, -0.01, 6), (0.01, -0.01, 12), (0.0, 0.01, -6)])
+def test_cross_feedthrough_adds_with_its_sign(tmp_path, own, cross, shift):
+    # A replica fed from the other input cancels the own share when both are equal, and a
+    # negative cross share adds to the plates' difference as the own share does.
+    params = ideal_params()
+    for side in ("p", "n"):
+        params["array"][side]["feedthrough"] = own
+        params["array"][side]["cross_feedthrough"] = cross
+    inputs = measure.code_centre_lsb(np.array([330, 930]))
+    result = run_dc(tmp_path, params, inputs)
+    print(f"own {own}, cross {cross}:", result)
+    assert list(result) == [330 + shift, 930]
+
+
 def test_model_clips_over_range_inputs_without_wrap(tmp_path):
     result = run_dc(tmp_path, ideal_params(), [600.0, -600.0, 700.0, -700.0])
     assert list(result) == [1023, 0, 1023, 0]
@@ -102,10 +116,21 @@ def test_parameters_are_refused_when_missing_or_garbled():
     del broken["array"]["p"]["feedthrough"]
     with pytest.raises(MeasurementError):
         model.flatten(broken)
+    for name, value in (("feedthrough", -0.06), ("feedthrough", 0.06), ("cross_feedthrough", 0.06),
+                        ("cross_feedthrough", -0.06)):
+        broken = copy.deepcopy(params)
+        broken["array"]["n"][name] = value
+        with pytest.raises(MeasurementError):
+            model.flatten(broken)
     broken = copy.deepcopy(params)
-    broken["array"]["n"]["feedthrough"] = -0.01
+    del broken["array"]["n"]["cross_feedthrough"]
     with pytest.raises(MeasurementError):
         model.flatten(broken)
+    signed = copy.deepcopy(params)
+    signed["array"]["n"]["feedthrough"] = -0.0001
+    signed["array"]["p"]["cross_feedthrough"] = -0.0024
+    pairs = model.flatten(signed)
+    assert pairs["array.n.feedthrough"] == -0.0001 and pairs["array.p.cross_feedthrough"] == -0.0024
     broken = copy.deepcopy(params)
     broken["comparator"]["noise_v"] = "nan"
     with pytest.raises(MeasurementError):

@@ -207,9 +207,16 @@ def test_feedthrough_is_the_plates_share_of_the_input_move():
     assert fit.feedthrough(0.125, 0.975, 0.55, 0.55) == 0.0
 
 
+def test_feedthrough_keeps_a_negative_share():
+    # a replica slightly larger than the switch's own coupling, in both step directions
+    assert fit.feedthrough(0.125, 0.975, 0.55, 0.55 - 0.85 * 0.00008) == pytest.approx(-0.00008)
+    assert fit.feedthrough(0.975, 0.125, 0.55, 0.55 + 0.85 * 0.00008) == pytest.approx(-0.00008)
+    assert fit.feedthrough(0.125, 0.975, 0.55, 0.55 - 0.85 * 0.049) == pytest.approx(-0.049)
+
+
 @pytest.mark.parametrize("readings", [
-    (0.125, 0.975, 0.55, 0.54),             # the plate moves against its input
     (0.125, 0.975, 0.55, 0.65),             # more than 5% of the move
+    (0.125, 0.975, 0.55, 0.45),             # more than 5% of the move, against it
     (0.5, 0.52, 0.55, 0.5501),              # the input hardly moved
     (0.125, float("nan"), 0.55, 0.551),     # a garbled reading
 ])

@@ -1,17 +1,17 @@
 model parameters: input feedthrough onto the held top plates through the open switches
 
-* The switches sample the common mode, then open, and the inputs swing to the levels of the
-* extreme codes, one up and one down. Each top plate's move is read against its own input's move.
-* The drawn switch couples its input to its output through about 3 fF of interleaved stripes,
-* which a conversion sees as the input moves.
+* The switches sample the common mode, then open, and each input swings alone to the level of an
+* extreme code, the positive one up and then the negative one down. Both top plates are read
+* across each step, so each plate's own and cross share are kept apart with their signs.
 
 .param vdd=1.2 vref=0.9
 .param cm=0.55 input_low=0.125 input_high=0.975
-* SAMPLE is high from 2 to 8 ns, the inputs move at 11 ns, and the plates are read before and
-* 3 ns after the move, once the switch's gate has settled again.
-.param open=8n step=11n edge=100p before=10.9n after=14n
-.csparam before={before} after={after}
-.param tstop={after+0.1n}
+* SAMPLE is high from 2 to 8 ns, the inputs move at 11 and 15 ns, and the plates are read before
+* and 3 ns after each move, once the switch's gate has settled again.
+.param open=8n step1=11n step2=15n edge=100p
+.param before1={step1-0.1n} after1={step1+3n} before2={step2-0.1n} after2={step2+3n}
+.csparam before1={before1} after1={after1} before2={before2} after2={after2}
+.param tstop={after2+0.1n}
 .csparam tstop={tstop}
 
 * converter core, placed first so that the array, sampler and leakage decks draw the same sample
@@ -25,9 +25,9 @@ Vdd vdd 0 PWL(0 0 0.2n 0 1.2n {vdd})
 Vref vref_source 0 PWL(0 0 0.2n 0 1.2n {vref})
 Rvref vref_source vref 5
 
-* inputs through 50 ohm a side, stepped in opposite directions while the switches are open
-Vinp inp_source 0 PWL(0 {cm} {step} {cm} {step+edge} {input_high})
-Vinn inn_source 0 PWL(0 {cm} {step} {cm} {step+edge} {input_low})
+* inputs through 50 ohm a side, stepped one at a time while the switches are open
+Vinp inp_source 0 PWL(0 {cm} {step1} {cm} {step1+edge} {input_high})
+Vinn inn_source 0 PWL(0 {cm} {step2} {cm} {step2+edge} {input_low})
 Rinp inp_source inp 50
 Rinn inn_source inn 50
 
@@ -52,15 +52,24 @@ Cq q 0 5f
 set num_threads=1
 save v(inp) v(inn) v(xcore.topp) v(xcore.topn)
 tran 10p $&tstop 0 20p uic
-meas tran in_p_before find v(inp) at=$&before
-meas tran in_p_after find v(inp) at=$&after
-meas tran in_n_before find v(inn) at=$&before
-meas tran in_n_after find v(inn) at=$&after
-meas tran top_p_before find v(xcore.topp) at=$&before
-meas tran top_p_after find v(xcore.topp) at=$&after
-meas tran top_n_before find v(xcore.topn) at=$&before
-meas tran top_n_after find v(xcore.topn) at=$&after
-print in_p_before in_p_after in_n_before in_n_after top_p_before top_p_after top_n_before top_n_after
+meas tran in_p_before1 find v(inp) at=$&before1
+meas tran in_p_after1 find v(inp) at=$&after1
+meas tran top_p_before1 find v(xcore.topp) at=$&before1
+meas tran top_p_after1 find v(xcore.topp) at=$&after1
+meas tran in_n_before1 find v(inn) at=$&before1
+meas tran in_n_after1 find v(inn) at=$&after1
+meas tran top_n_before1 find v(xcore.topn) at=$&before1
+meas tran top_n_after1 find v(xcore.topn) at=$&after1
+meas tran in_p_before2 find v(inp) at=$&before2
+meas tran in_p_after2 find v(inp) at=$&after2
+meas tran top_p_before2 find v(xcore.topp) at=$&before2
+meas tran top_p_after2 find v(xcore.topp) at=$&after2
+meas tran in_n_before2 find v(inn) at=$&before2
+meas tran in_n_after2 find v(inn) at=$&after2
+meas tran top_n_before2 find v(xcore.topn) at=$&before2
+meas tran top_n_after2 find v(xcore.topn) at=$&after2
+print in_p_before1 in_p_after1 top_p_before1 top_p_after1 in_n_before1 in_n_after1 top_n_before1 top_n_after1
+print in_p_before2 in_p_after2 top_p_before2 top_p_after2 in_n_before2 in_n_after2 top_n_before2 top_n_after2
 rusage time
 quit
 .endc

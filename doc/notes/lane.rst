@@ -41,3 +41,8 @@ With every leaf drawn and extracted, the top-plate parasitics rose to about 5% o
 The drawn switch carries 0.22 to 0.27% of its input's move onto the held plate. The convert deck moves the input halfway through each conversion, so the codes beside 128 and 896 move by up to 1.8 LSB at ff_1p32V_85C, and the model, until it took the feedthrough, differed from the transistors by 2 LSB at tt_1p20V_27C. A cancelling dummy switch fixed both but raised the gain beyond 5% (the switch notes). The model now carries the feedthrough, and agrees with the transistors at ss_1p08V_m20C and within one code at tt_1p20V_27C. At ff_1p32V_85C the probe pair beside 896 sits where the 128-unit decision is taken on a residue of under 0.1 LSB, the transistors and the model take it opposite ways, and the next frame's input, arriving through the feedthrough, carries the codes 3 apart. model_agreement is open there, with the model's residue at 0.19 LSB.
 
 The extracted core costs CPU: a convert run takes 5.7 to 7.3 minutes of analysis even with the 80 ps largest step. A CI run pinned to two cores took 112 minutes and about 200 CPU minutes (the datasheet's CPU table), over the 180 planned.
+
+Relative tolerance of the lane transients
+-----------------------------------------
+
+The convert and test-mode decks ran gear at reltol 1e-4. At 1e-3 a convert run took 45% of the time, but it moved codes: frame 7 read 254 where 253 was due at tt_1p20V_27C, and frames 7 and 11 moved by one code at ff_1p32V_85C, although every probe stands at least 0.15 code from a code edge. At 3e-4 the sixteen codes were those of 1e-4 at all three corners, with the last residue within 3, 6 and 20 uV at tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_85C, and the test-mode runs found the same edges at 512 and 768 at every corner. The decks now run at 3e-4, which took 283 to 298 s of analysis against 458 to 468 s for 1e-4 (convert, extracted core, both sets run side by side on a loaded machine). The model's block runs stay at 1e-4, because 3e-4 saved them little and moved the model's SNDR at tt_1p20V_27C from 57.60 to 57.56 dB.

@@ -12,15 +12,15 @@ Module              Equation                                         Parameters
 ``sampler``         held = c0 + c1 x + c2 x^2 + c3 x^3               fit of the sampler run, per side
                     + (d0 + d1 x) dx/dt + n_kTC                      
 ``cdac``            top = held + sum_g s_g (b_g - b_g0)              steps s_g and couplings k_g of the array run,
-                    + sum_g k_g (b'_g - b'_g0) + droop               leakage rates of the hold run, feedthrough f
-                    + f (vin - vin0)                                 of the feedthrough run
+                    + sum_g k_g (b'_g - b'_g0) + droop               leakage rates of the hold run, own and cross
+                    + f (vin - vin0) + f' (vin' - vin'0)             feedthrough f and f' of the feedthrough run
 ``comparator``      q = (top_p - top_n - offset(cm) + n_cmp) > 0     offsets at each decision's common mode,
                                                                      noise of the noise run
 ``adc_model``       controller, two samplers, two arrays and the     
                     comparator                                       
 =================== ================================================ ==============================================
 
-Here x is a side's input less 0.55 V at the instant SAMPLE falls, b_g is a bottom plate (1 at VREF), b'_g a bottom plate of the other side, and b_g0 and vin0 their levels at that instant. n_kTC is drawn with sigma sqrt(kT/C_top) of that side's whole top-plate capacitance, and n_cmp with the comparator's input-referred noise. The droop follows dV/dt = -rate (top - vin), with one rate for a plate above its input and one for a plate below it. The offset is interpolated linearly in the common mode (top_p + top_n)/2 between the measured points and held flat beyond them. Each random term has a fixed seed, so a run repeats exactly. The ``+noiseless`` switch sets both noise terms to zero for the comparisons with transistor transients, which have no noise.
+Here x is a side's input less 0.55 V at the instant SAMPLE falls, b_g is a bottom plate (1 at VREF), b'_g a bottom plate of the other side, vin' the other side's input, and b_g0, vin0 and vin'0 their levels at that instant. n_kTC is drawn with sigma sqrt(kT/C_top) of that side's whole top-plate capacitance, and n_cmp with the comparator's input-referred noise. The droop follows dV/dt = -rate (top - vin), with one rate for a plate above its input and one for a plate below it. The offset is interpolated linearly in the common mode (top_p + top_n)/2 between the measured points and held flat beyond them. Each random term has a fixed seed, so a run repeats exactly. The ``+noiseless`` switch sets both noise terms to zero for the comparisons with transistor transients, which have no noise.
 
 The feedthrough f is the share of a side's input move that reaches its held top plate through the open switch, about 0.23% at tt_1p20V_27C from the 3.1 fF between the switch's interleaved input and output stripes (model bench, tt_1p20V_27C, extracted core).
 
@@ -45,8 +45,9 @@ cmp_noise_cm     the .noise estimate of the noise bench at the last decision's c
 sampler_fit      the switches on the arrays with the comparator, 16 frames of a near-Nyquist sine at -0.5 dBFS,
                  31 ns a frame with the same 10 ns of tracking, fitted per side by least squares
 leakage          each top plate held 0.45 V above and below its input with the switch open
-feedthrough      both inputs stepped between 0.125 and 0.975 V in opposite directions with the switches open, and
-                 each plate's move read against its own input's
+feedthrough      with the switches open, the positive input stepped alone from 0.55 to 0.975 V, then the negative
+                 one from 0.55 to 0.125 V, and both plates read across each step, giving each plate's own and
+                 cross share with its sign
 ================ ==================================================================================================
 
 The sampler run's frames are shorter than the converter's. Only the hold is cut, and the run checks before each frame that the boost capacitor has recharged to within 1 mV. The fits leave 7 to 13 uV rms at every corner, about the simulator's own accuracy.
@@ -86,6 +87,9 @@ Operating point of the array and sampler runs
 
 Feedthrough left out
   With the drawn switch in the lane the agreement bench at tt_1p20V_27C gave 2 LSB, with a residue of 1.56 LSB. The plates at each decision of the transistor run showed that only the step of the 32-unit group varied, from 28.6 to 32.6 LSB against 30.4, and by the next frame's input move: the convert deck moves the input at cycle 6, the cycle of that step, and the switch's 3.1 fF from input to output carried 0.23% of the move onto the held plate. The model had no such term, and its DC frames moved the input at the frame's own cycle 0. The feedthrough run now measures the share, the array adds it, and the model's DC frames move the input when the transistor deck does. The agreement bench then gave 0 LSB at 14 of the 16 frames.
+
+Feedthrough as one unsigned share
+  The feedthrough run stepped both inputs at once and the fit refused a share below zero. A replica of the switch's coupling fed from the other input, which cancels the differential part, leaves a share near zero of either sign and doubles the common-mode part, so that fit would have stopped the model bench. Each input is now stepped alone, the plate's share of its own input and of the other input are kept apart, and each is accepted within 5% either way, with tests on negative shares.
 
 Icarus
   Icarus has no associative arrays and takes no inout arguments to functions, and ``table`` and ``cross`` are keywords. The parameters are kept in two plain arrays with a linear search, and each module draws its own normal deviates with ``$dist_normal``.

@@ -67,3 +67,12 @@ Results
      - 646 s
 
 With the earlier stimulus the convert runs at ss_1p08V_m20C and ff_1p32V_85C gave 16 good frames and 0.36 and 0.53 LSB. At ss_1p08V_m20C and 200 MHz the probe 1.2 LSB above the 256 transition read 255 where 257 was due, so the decision after the MSB moved by more than 1.2 LSB there, and the error reached 1.42 LSB. The old codes could not have seen it. The analysis times were taken while other runs loaded the machine, so they may read high.
+
+Probes blind under mismatch
+---------------------------
+
+With mismatch, the best-fit offsets of the five samples at tt_1p20V_27C lay from -4.1 to +1.7 LSB, while each probe stands 2.5 codes (3 at 128 and 896) from its transition and must read at least one code beyond it. In four of the five samples some pair no longer straddled its transition, the convert measurement refused the run, and dc_linearity_mismatch had no figure. Wider probes would straddle, but they would hide every decision error smaller than their distance.
+
+The convert deck now converts an offset frame ahead of the sixteen judged frames, in the same transient, so each sample keeps its own draw. Its input, 22.51 LSB, is the centre of code 535 at the nominal gain, 23 codes above the MSB transition and at least 9 codes from every transition of bits 5 to 9, so no large decision is taken on a small residue. A behavioural source reads the offset frame's code from DATA, an ideal switch holds the shift on a capacitor half a cycle into the first judged frame, before SAMPLE rises, and two linear sources add it to the inputs, so that v(inp_source) - v(inn_source) is still the true input. The shift is the code's distance from its offset-free value, divided by the nominal gain, and benches/stimulus.py writes the deck's expression from the same constants as the post script's. The post script recomputes the shift from the code and fails if the deck moved the inputs by more than 0.01 LSB away from it. The offset frame's input holds until its conversion ends, because the switch's feedthrough would otherwise put about 1 LSB of the next move on the plates that it converts. The tests hold every pair straddling for offsets from -4 to +4 LSB at every gain, and show pairs refused without the shift.
+
+The estimate is the centre of the code, within half a code. The final top-plate residue cannot sharpen it: the plates hold the input less the DAC level, and the last decisions leave them within one step of the comparator's own offset, so they place the offset within the same code. In sample 2 the residue read 7.3 mV at code 531. At tt_1p20V_27C without mismatch the offset frame reads 535 and the sixteen codes are unchanged. Under mismatch the samples read 534, 531, 531, 534 and 537, their inputs moved by -1.92 to +3.83 LSB, and every pair straddled (convert, tt_1p20V_27C, extracted core, five samples).

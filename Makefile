@@ -31,7 +31,13 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	awk '/^\.subckt $* /{keep=1} keep && !/^\*/{print} /^\.ends/{keep=0}' build/xschem/wrap/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/cdac_split.spice
+
+# the array with the dummy ring and the VSS plane on ports of their own, RING and
+# PLANE, which hold no device, for the cdac bench's split of TOP to VSS
+build/xschem/cdac_split.spice: build/xschem/cdac.spice
+	sed -e 's/^\.subckt cdac \(.*\)$$/.subckt cdac_split \1 RING PLANE/' $< > $@
+	@grep -q '^\.subckt cdac_split .* RING PLANE$$' $@ || { echo "netlist of cdac_split has no subckt"; rm -f $@; exit 1; }
 
 # controller for co-simulation in ngspice
 cosim: build/cosim/sar_ctrl
@@ -56,7 +62,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/cdac_split.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -64,6 +70,14 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout: $@ not written, see build/layout/$*.log"; exit 1; }
 	@grep '^$*:' build/layout/$*.log
+
+# the same array drawn by the same script with the ring and the plane on nets of their own
+build/layout/cdac_split.gds: layout/cdac.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	CDAC_SPLIT=1 magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/cdac_split.log 2>&1
+	@test -s $@ || { echo "layout: $@ not written, see build/layout/cdac_split.log"; exit 1; }
+	@grep '^cdac_split:.* x ' build/layout/cdac_split.log
 
 # main job: sixteen codes at the typical corner and the transfer curve
 convert: build

@@ -38,16 +38,27 @@ set groups {8 B8 256 7 B7 128 6 B6 64 5 B5 32 4 B4 16 3 B3 8 2 B2 4 1 B1 2 0 B0 
 # 1.64 um from the sheet (TOP), which ends at the outer units' TopMetal1 squares.
 # A track farther out would put its unit's hole in the plane beyond the plate.
 set pitch 2.6
-set ring 3.3
+set ring 6.0
+set skirt_space 0.3
+set floor_gap 0.25
+set plane_space 0.6
 set reach 0.82
 set most_tracks 5
 set bus_width 0.3
 set bus_pitch 1.0
 set grid 0.005
 
+# A split run (CDAC_SPLIT=1) draws the same array as cdac_split, with the dummy
+# ring on a net RING and the Metal4 plane with the bare Metal5 plates on a net
+# PLANE, so that an extraction reads TOP to each apart. Only the ties differ: the
+# ring's Via4 down to the plane and the substrate tie's Via3 up to it are left
+# out, and VSS keeps the substrate tie alone.
+set split [expr {[info exists ::env(CDAC_SPLIT)] && $::env(CDAC_SPLIT) ne "" && $::env(CDAC_SPLIT) ne "0"}]
+set name [expr {$split ? "cdac_split" : "cdac"}]
+
 drc off
 snap internal
-load cdac -force
+load $name -force
 
 # Draw boxes snapped to the grid
 proc snapped {value} {
@@ -256,6 +267,44 @@ foreach position $ring_positions {
 }
 set dummies $index
 
+# Extend each outer unit's bottom plate outward in Metal5, beyond the TOP sheet's
+# edge, so that the sheet's fringe lands on the unit's own line rather than on
+# the VSS plane. A side that faces a corner notch keeps the notch's bare plate.
+proc outside {row column} {
+    return [expr {$row < 0 || $column < 0 || $row > $::last || $column > $::last}]
+}
+set skirt_reach [expr {$ring - $half - $skirt_space}]
+if {$skirt_reach > $half} {
+    dict for {row line} $sites {
+        dict for {column key} $line {
+            if {$key eq "."} continue
+            set x [expr {$column * $pitch}]
+            set y [expr {$row * $pitch}]
+            set open {}
+            foreach {dr dc side} {1 0 n -1 0 s 0 1 e 0 -1 w} {
+                if {[outside [expr {$row + $dr}] [expr {$column + $dc}]]} {
+                    lappend open $side
+                }
+            }
+            set x1 [expr {$x - $half}]
+            set x2 [expr {$x + $half}]
+            set y1 [expr {$y - $half}]
+            set y2 [expr {$y + $half}]
+            if {"n" in $open} {set y2 [expr {$y + $skirt_reach}]}
+            if {"s" in $open} {set y1 [expr {$y - $skirt_reach}]}
+            if {"e" in $open} {set x2 [expr {$x + $skirt_reach}]}
+            if {"w" in $open} {set x1 [expr {$x - $skirt_reach}]}
+            if {[llength $open]} {
+                rect metal5 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+                rect metal5 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+                if {[llength $open] == 2} {
+                    rect metal5 $x1 $y1 $x2 $y2
+                }
+            }
+        }
+    }
+}
+
 # Join the dummies' plates into one Metal5 band and one TopMetal1 band
 set outer [expr {$ring + $half}]
 set inner [expr {$ring - $half}]
@@ -297,25 +346,58 @@ set cell_bottom [expr {$bus_bottom - 0.3}]
 set cell_top [expr {$tie_y + 0.54}]
 rect metal4 $cell_left $cell_bottom $cell_right $cell_top
 
-# Take each active unit's plate down to its group's column line
+# Give each active unit a Metal4 floor on its own line, in place of the plane
+# under it, and take its plate down through the floor to its group's column line.
+# The plates' gaps then show TOP the floors of the units beside them, which are
+# the units' own lines, rather than the VSS plane. The floors still hide every
+# line from TOP, except where a line crosses a 0.25 um gap between two floors.
+# A floor keeps floor_gap from the next floor, under the plates' gap, and
+# plane_space from the plane around a site with no unit.
 set island_w 0.29
 set island_h 0.5
 dict for {row line} $sites {
     dict for {column key} $line {
         set y [expr {$row * $pitch}]
-        if {$key eq "."} {
-            centred via4 [expr {$column * $pitch}] $y 0.2 0.2
-            continue
-        }
+        if {$key eq "."} continue
+        set x0 [expr {$column * $pitch}]
+        set grow [expr {$plane_space - $floor_gap / 2.0}]
+        set left [expr {$x0 - $pitch / 2.0}]
+        set right [expr {$x0 + $pitch / 2.0}]
+        set bottom [expr {$y - $pitch / 2.0}]
+        set top [expr {$y + $pitch / 2.0}]
+        if {[site_key $row [expr {$column - 1}]] eq "."} {set left [expr {$left - $grow}]}
+        if {[site_key $row [expr {$column + 1}]] eq "."} {set right [expr {$right + $grow}]}
+        if {[site_key [expr {$row - 1}] $column] eq "."} {set bottom [expr {$bottom - $grow}]}
+        if {[site_key [expr {$row + 1}] $column] eq "."} {set top [expr {$top + $grow}]}
+        box [snapped $left]um [snapped $bottom]um [snapped $right]um [snapped $top]um
+        erase metal4
         set x [dict get $track_x $column $key]
-        cut metal4 $x $y [expr {$island_w + 0.42}] [expr {$island_h + 0.42}]
-        centred metal4 $x $y $island_w $island_h
+        centred metal4 $x0 $y [expr {$pitch - $floor_gap}] [expr {$pitch - $floor_gap}]
         centred via4 $x $y 0.2 0.2
         centred via3 $x $y 0.2 0.2
         centred metal3 $x $y $island_w $island_h
         centred via2 $x $y 0.2 0.2
     }
 }
+
+# Tie the bare plates of the sites with no unit to the plane. The centre's piece
+# of the plane lies among floors, so a Metal3 strap below the units' islands
+# takes it out to the plane beyond the left edge.
+dict for {row line} $sites {
+    dict for {column key} $line {
+        if {$key eq "."} {
+            centred via4 [expr {$column * $pitch}] [expr {$row * $pitch}] 0.2 0.2
+        }
+    }
+}
+set strap_x [expr {$centre_site * $pitch}]
+set strap_y [expr {$centre_site * $pitch - 0.6}]
+set strap_end [expr {-$pitch / 2.0 - $plane_space - 0.5}]
+centred via3 $strap_x $strap_y 0.2 0.2
+centred metal3 $strap_x $strap_y 0.3 0.3
+centred via3 $strap_end $strap_y 0.2 0.2
+centred metal3 $strap_end $strap_y 0.3 0.3
+rect metal3 $strap_end [expr {$strap_y - 0.1}] $strap_x [expr {$strap_y + 0.1}]
 
 # Draw the buses and run every column line down to its bus, or to the bottom edge
 # for a group of one column
@@ -349,7 +431,9 @@ for {set step 0} {$step < $last} {incr step 4} {
     set position [expr {($step + 0.5) * $pitch}]
     foreach {x y} [list $position $near $position $far $near $position $far $position] {
         centred via5 $x $y 0.62 0.62
-        centred via4 $x $y 0.2 0.2
+        if {!$split} {
+            centred via4 $x $y 0.2 0.2
+        }
     }
 }
 
@@ -364,12 +448,20 @@ for {set x [expr {$tie_left + 2.0}]} {$x < $tie_right - 1.0} {set x [expr {$x + 
     centred metal2 $x $tie_y 0.29 0.5
     centred via2 $x $tie_y 0.2 0.2
     centred metal3 $x $tie_y 0.29 0.5
-    centred via3 $x $tie_y 0.2 0.2
+    if {!$split} {
+        centred via3 $x $tie_y 0.2 0.2
+    }
 }
 
 # Label the ports
 labelled TOP metal6 [expr {$span / 2.0}] [expr {$span / 2.0}]
-labelled VSS metal4 [expr {$cell_left + 0.2}] [expr {$span / 2.0}]
+if {$split} {
+    labelled VSS metal1 [expr {$tie_left + 0.2}] $tie_y
+    labelled PLANE metal4 [expr {$cell_left + 0.2}] [expr {$span / 2.0}]
+    labelled RING metal6 [expr {-$ring}] [expr {$span / 2.0}]
+} else {
+    labelled VSS metal4 [expr {$cell_left + 0.2}] [expr {$span / 2.0}]
+}
 foreach {key port weight} $groups {
     set x [tcl::mathfunc::min {*}[dict get $line_xs $key]]
     if {[dict exists $bus_y $key]} {
@@ -380,14 +472,14 @@ foreach {key port weight} $groups {
 }
 
 # Report the outer ring's shares and the size, then write the cell
-puts "cdac: $dummies dummies, $outer_units units on the outer ring with $outer_sides open sides"
+puts "$name: $dummies dummies, $outer_units units on the outer ring with $outer_sides open sides"
 foreach {key port weight} $groups {
-    puts [format "cdac: ring %s units = %d of %.2f, open sides = %d of %.2f" $port \
+    puts [format "$name: ring %s units = %d of %.2f, open sides = %d of %.2f" $port \
         [dict get $ring_units $key] [expr {$outer_units * $weight / 512.0}] \
         [dict get $ring_sides $key] [expr {$outer_sides * $weight / 512.0}]]
 }
 select top cell
-puts "cdac: [format %.2f [expr {$cell_right - $cell_left}]] x [format %.2f [expr {$cell_top - $cell_bottom}]] um"
+puts "$name: [format %.2f [expr {$cell_right - $cell_left}]] x [format %.2f [expr {$cell_top - $cell_bottom}]] um"
 file mkdir build/layout
-gds write build/layout/cdac.gds
+gds write build/layout/$name.gds
 quit -noprompt

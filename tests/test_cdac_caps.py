@@ -130,3 +130,63 @@ def test_script_fails_on_bad_input(tmp_path, case):
     result = run_script(tmp_path, log_text, layout_text)
     assert result.returncode != 0
     assert "step_error_lsb" not in result.stdout
+
+
+def split_ff(ring=7.0, plane=3.0, vss=4.0, units=1240.0):
+    """Currents of the split array: TOP to each part, and TOP's whole load there."""
+    return {"ring": ring, "plane": plane, "vss": vss, "top": units + ring + plane + vss}
+
+
+def split_log(split, top_vss=14.0, units=1240.0):
+    lines = [f"top_fF_vss = {top_vss:g}", f"total_fF_top = {units + top_vss:g}"]
+    lines += [f"split_fF_{part} = {value:g}" for part, value in split.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_split(tmp_path, log_text):
+    (tmp_path / "run.log").write_text(log_text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(SCRIPT), "--split"], capture_output=True,
+                          text=True, env=environment, cwd=ROOT)
+
+
+def test_split_parts_add_up_to_top_to_vss():
+    parts = cdac_caps_post.split_parts(split_ff(), 1240.0, 14.0)
+    assert parts == {"ring": 7.0, "plane": 3.0, "vss": 4.0}
+
+
+@pytest.mark.parametrize("change", [
+    {"ring": 12.0},             # parts of 19 fF against 14 fF of TOP to VSS
+    {"vss": -0.5},              # a negative part
+    {"top": 1300.0},            # the split array's units differ from the array's
+])
+def test_split_parts_refuse_what_does_not_match_the_array(change):
+    split = split_ff()
+    split.update(change)
+    with pytest.raises(MeasurementError):
+        cdac_caps_post.split_parts(split, 1240.0, 14.0)
+
+
+def test_split_parts_refuse_a_missing_part():
+    split = split_ff()
+    del split["plane"]
+    with pytest.raises(MeasurementError):
+        cdac_caps_post.split_parts(split, 1240.0, 14.0)
+
+
+def test_split_script_prints_total_and_parts(tmp_path):
+    result = run_split(tmp_path, split_log(split_ff(ring=6.9, plane=2.8, vss=4.1), top_vss=13.8))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["c_top_vss_ff"] == pytest.approx(13.8)
+    assert values["c_top_ring_ff"] == pytest.approx(6.9)
+    assert values["c_top_plane_ff"] == pytest.approx(2.8)
+    assert values["c_top_substrate_ff"] == pytest.approx(4.1)
+    assert values["c_units_pf"] == pytest.approx(1.24)
+    assert values["attenuation"] == pytest.approx(1240 / 1253.8, abs=1e-5)
+
+
+def test_split_script_fails_when_the_parts_miss_the_total(tmp_path):
+    result = run_split(tmp_path, split_log(split_ff(ring=16.0), top_vss=13.8))
+    assert result.returncode != 0
+    assert "c_top_ring_ff" not in result.stdout

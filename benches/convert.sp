@@ -22,38 +22,38 @@ Rinn inn_source inn 50
 
 * input frames, written by benches/stimulus.py
 * frame, input in LSB, code at the nominal gain, probe
-*  0   482.39  1015  end
-*  1  -482.39     8  end
-*  2   460.29   992  end
-*  3  -460.29    31  end
-*  4   247.51   770  768 +
-*  5  -242.71   258  256 +
-*  6   242.71   765  768 -
-*  7  -247.51   253  256 -
-*  8   370.51   898  896 +
-*  9  -364.77   131  128 +
-* 10   364.77   892  896 -
-* 11  -370.51   125  128 -
-* 12   125.26   642  640 +
-* 13  -120.48   386  384 +
-* 14   120.48   637  640 -
-* 15  -125.26   381  384 -
-.param vd0={482.39*lsb}
-.param vd1={-482.39*lsb}
-.param vd2={460.29*lsb}
-.param vd3={-460.29*lsb}
-.param vd4={247.51*lsb}
-.param vd5={-242.71*lsb}
-.param vd6={242.71*lsb}
-.param vd7={-247.51*lsb}
-.param vd8={370.51*lsb}
-.param vd9={-364.77*lsb}
-.param vd10={364.77*lsb}
-.param vd11={-370.51*lsb}
-.param vd12={125.26*lsb}
-.param vd13={-120.48*lsb}
-.param vd14={120.48*lsb}
-.param vd15={-125.26*lsb}
+*  0   482.47  1008  end
+*  1  -482.47    15  end
+*  2   459.67   984  end
+*  3  -459.67    39  end
+*  4   251.45   770  768 +
+*  5  -246.58   258  256 +
+*  6   246.58   765  768 -
+*  7  -251.45   253  256 -
+*  8   376.12   898  896 +
+*  9  -370.29   131  128 +
+* 10   370.29   892  896 -
+* 11  -376.12   125  128 -
+* 12   126.94   642  640 +
+* 13  -122.08   386  384 +
+* 14   122.08   637  640 -
+* 15  -126.94   381  384 -
+.param vd0={482.47*lsb}
+.param vd1={-482.47*lsb}
+.param vd2={459.67*lsb}
+.param vd3={-459.67*lsb}
+.param vd4={251.45*lsb}
+.param vd5={-246.58*lsb}
+.param vd6={246.58*lsb}
+.param vd7={-251.45*lsb}
+.param vd8={376.12*lsb}
+.param vd9={-370.29*lsb}
+.param vd10={370.29*lsb}
+.param vd11={-376.12*lsb}
+.param vd12={126.94*lsb}
+.param vd13={-122.08*lsb}
+.param vd14={122.08*lsb}
+.param vd15={-126.94*lsb}
 VINP inp_source 0 PWL(0 {vcm+vd0/2} {t0+6*tclk} {vcm+vd0/2} {t0+6*tclk+100p} {vcm+vd1/2} {t0+18*tclk} {vcm+vd1/2} {t0+18*tclk+100p} {vcm+vd2/2} {t0+30*tclk} {vcm+vd2/2} {t0+30*tclk+100p} {vcm+vd3/2} {t0+42*tclk} {vcm+vd3/2} {t0+42*tclk+100p} {vcm+vd4/2} {t0+54*tclk} {vcm+vd4/2} {t0+54*tclk+100p} {vcm+vd5/2} {t0+66*tclk} {vcm+vd5/2} {t0+66*tclk+100p} {vcm+vd6/2} {t0+78*tclk} {vcm+vd6/2} {t0+78*tclk+100p} {vcm+vd7/2} {t0+90*tclk} {vcm+vd7/2} {t0+90*tclk+100p} {vcm+vd8/2} {t0+102*tclk} {vcm+vd8/2} {t0+102*tclk+100p} {vcm+vd9/2} {t0+114*tclk} {vcm+vd9/2} {t0+114*tclk+100p} {vcm+vd10/2} {t0+126*tclk} {vcm+vd10/2} {t0+126*tclk+100p} {vcm+vd11/2} {t0+138*tclk} {vcm+vd11/2} {t0+138*tclk+100p} {vcm+vd12/2} {t0+150*tclk} {vcm+vd12/2} {t0+150*tclk+100p} {vcm+vd13/2} {t0+162*tclk} {vcm+vd13/2} {t0+162*tclk+100p} {vcm+vd14/2} {t0+174*tclk} {vcm+vd14/2} {t0+174*tclk+100p} {vcm+vd15/2})
 VINN inn_source 0 PWL(0 {vcm-vd0/2} {t0+6*tclk} {vcm-vd0/2} {t0+6*tclk+100p} {vcm-vd1/2} {t0+18*tclk} {vcm-vd1/2} {t0+18*tclk+100p} {vcm-vd2/2} {t0+30*tclk} {vcm-vd2/2} {t0+30*tclk+100p} {vcm-vd3/2} {t0+42*tclk} {vcm-vd3/2} {t0+42*tclk+100p} {vcm-vd4/2} {t0+54*tclk} {vcm-vd4/2} {t0+54*tclk+100p} {vcm-vd5/2} {t0+66*tclk} {vcm-vd5/2} {t0+66*tclk+100p} {vcm-vd6/2} {t0+78*tclk} {vcm-vd6/2} {t0+78*tclk+100p} {vcm-vd7/2} {t0+90*tclk} {vcm-vd7/2} {t0+90*tclk+100p} {vcm-vd8/2} {t0+102*tclk} {vcm-vd8/2} {t0+102*tclk+100p} {vcm-vd9/2} {t0+114*tclk} {vcm-vd9/2} {t0+114*tclk+100p} {vcm-vd10/2} {t0+126*tclk} {vcm-vd10/2} {t0+126*tclk+100p} {vcm-vd11/2} {t0+138*tclk} {vcm-vd11/2} {t0+138*tclk+100p} {vcm-vd12/2} {t0+150*tclk} {vcm-vd12/2} {t0+150*tclk+100p} {vcm-vd13/2} {t0+162*tclk} {vcm-vd13/2} {t0+162*tclk+100p} {vcm-vd14/2} {t0+174*tclk} {vcm-vd14/2} {t0+174*tclk+100p} {vcm-vd15/2})
 * end of input frames

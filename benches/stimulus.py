@@ -17,8 +17,8 @@ END = "* end of input frames"
 # fitted codes per LSB of the convert runs of the extracted core: ss at 200 MHz, ss, tt, ff
 # The nominal gain lies midway between the extremes, so that the probes straddle their
 # transitions by the same margin at both.
-GAINS = (1.0402, 1.0411, 1.0437, 1.0479)
-NOMINAL_GAIN = 1.0440
+GAINS = (1.0254, 1.0254, 1.0273, 1.0307)
+NOMINAL_GAIN = 1.0281
 TRANSITIONS = (768, 256, 896, 128, 640, 384)
 PROBE_CODES = 2.5
 # The outer transitions lie 384 LSB from the centre, where the spread of gains between the

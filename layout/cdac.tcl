@@ -34,9 +34,12 @@ set groups {8 B8 256 7 B7 128 6 B6 64 5 B5 32 4 B4 16 3 B3 8 2 B2 4 1 B1 2 0 B0 
 
 # Site pitch, dummy ring offset, reach of a column's tracks from its centre and
 # bus pitch in um
-# The ring sits farther out than the pitch, because its TopMetal1 (VSS) must keep
-# 1.64 um from the sheet (TOP), which ends at the outer units' TopMetal1 squares.
-# A track farther out would put its unit's hole in the plane beyond the plate.
+# The ring sits 6 um out, which leaves its TopMetal1 (VSS) 4.36 um from the sheet
+# (TOP), which ends at the outer units' TopMetal1 squares. Magic gives the two
+# 162 / (d + 0.34) aF per um of facing edge: 6.9 fF here, 17.9 fF at 3.3 um,
+# where TM1.b's 1.64 um left it. The outer plates run on to skirt_space from the
+# ring's Metal5. Floors keep floor_gap between them and plane_space from the plane.
+# A track farther out than reach would take its unit's via stack beyond the plate.
 set pitch 2.6
 set ring 6.0
 set skirt_space 0.3

@@ -95,15 +95,15 @@ The cut of TOP to VSS
 
 The drawn core's fitted gain of 1.040 to 1.049 came from about 54 fF on each top plate, 33.6 fF of it the array's own TOP to VSS, against the array's item of 18 fF (architecture, Budgets, Sampling node; R29, R34). Each step below was measured on the split drawing, extracted by Magic as ``signoff extract`` does, at any corner (the wiring does not move with the corner); the last line is the cdac_split bench of ``signoff run signoff/cdac.toml``.
 
-============================================================= ======= ====== ========= =======
-Drawing                                                        ring    plane  substrate total
-============================================================= ======= ====== ========= =======
-as landed: ring 3.3 um out, VSS plane under the whole array    17.9    15.7   0.0       33.6
-ring 6 um out                                                  6.9     19.2   0.8       27.0
-ring 6 um out, outer plates skirted past the sheet's edge      6.9     14.4   0.8       22.1
-the same, plane slotted under the plates' gaps, bridged        6.9     12.1   3.6       22.7
-ring 6 um out, skirts, a floor of its own line under each unit 6.9     2.8    4.1       13.8
-============================================================= ======= ====== ========= =======
+============================================================== ==== ===== ========= =====
+Drawing                                                        ring plane substrate total
+============================================================== ==== ===== ========= =====
+as landed: ring 3.3 um out, VSS plane under the whole array    17.9 15.7  0.0       33.6
+ring 6 um out                                                  6.9  19.2  0.8       27.0
+ring 6 um out, outer plates skirted past the sheet's edge      6.9  14.4  0.8       22.1
+the same, plane slotted under the plates' gaps, bridged        6.9  12.1  3.6       22.7
+ring 6 um out, skirts, a floor of its own line under each unit 6.9  2.8   4.1       13.8
+============================================================== ==== ===== ========= =====
 
 The ring's part is the sidewall of its TopMetal1 band facing the sheet, which Magic gives as 162 / (d + 0.34) aF per um: 81 aF/um at 1.66 um. At 4.5, 5 and 6 um out it read 10.4, 8.9 and 6.9 fF. Moving it out alone gave part of it to the plane, since the sheet's fringe beyond its edge then reached the plane between the outer plates and the ring; the skirts take that fringe onto the outer units' own lines, which counts in C_units, not against it.
 

@@ -35,19 +35,24 @@ def missed(inputs, gain, offset):
 
 # Estimate and shift
 
+# The offset frame's input lies on the stimulus's 0.01 LSB grid, so its code sits within
+# half a grid step of the code's centre.
+GRID_CODES = 0.006
+
+
 def test_a_converter_without_offset_reads_the_reference_code_and_is_not_moved():
     code = int(quantize([stimulus.offset_input()], stimulus.NOMINAL_GAIN, 0.0)[0])
     print("offset frame:", stimulus.offset_input(), "LSB, code", code)
     assert code == stimulus.OFFSET_CODE
-    assert stimulus.offset_estimate(code) == pytest.approx(0.0, abs=1e-3)
-    assert stimulus.offset_shift(code) == pytest.approx(0.0, abs=1e-3)
+    assert stimulus.offset_estimate(code) == pytest.approx(0.0, abs=GRID_CODES)
+    assert stimulus.offset_shift(code) == pytest.approx(0.0, abs=GRID_CODES)
 
 
 def test_known_codes_give_known_shifts():
-    assert stimulus.offset_estimate(539) == pytest.approx(4.0, abs=1e-3)
-    assert stimulus.offset_shift(539) == pytest.approx(-4.0 / stimulus.NOMINAL_GAIN, abs=1e-3)
-    assert stimulus.offset_estimate(531) == pytest.approx(-4.0, abs=1e-3)
-    assert stimulus.offset_shift(531) == pytest.approx(4.0 / stimulus.NOMINAL_GAIN, abs=1e-3)
+    assert stimulus.offset_estimate(539) == pytest.approx(4.0, abs=GRID_CODES)
+    assert stimulus.offset_shift(539) == pytest.approx(-4.0 / stimulus.NOMINAL_GAIN, abs=GRID_CODES)
+    assert stimulus.offset_estimate(531) == pytest.approx(-4.0, abs=GRID_CODES)
+    assert stimulus.offset_shift(531) == pytest.approx(4.0 / stimulus.NOMINAL_GAIN, abs=GRID_CODES)
 
 
 @pytest.mark.parametrize("gain", stimulus.GAINS)

@@ -8,23 +8,29 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -10 -60 110 {}
-L 4 60 -10 60 110 {}
+L 4 -60 150 60 150 {}
+L 4 -60 -10 -60 150 {}
+L 4 60 -10 60 150 {}
 L 4 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=VIN dir=inout}
-T {VIN} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VINP dir=inout}
+T {VINP} -55 4 0 0 0.2 0.2 {}
 L 4 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=VOUT dir=inout}
-T {VOUT} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VINN dir=inout}
+T {VINN} -55 24 0 0 0.2 0.2 {}
 L 4 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=SAMPLE dir=inout}
-T {SAMPLE} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=TOPP dir=inout}
+T {TOPP} -55 44 0 0 0.2 0.2 {}
 L 4 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=VDD dir=inout}
-T {VDD} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=TOPN dir=inout}
+T {TOPN} -55 64 0 0 0.2 0.2 {}
 L 4 -80 90 -60 90 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=VSS dir=inout}
-T {VSS} -55 84 0 0 0.2 0.2 {}
-T {@symname} -50 120 0 0 0.25 0.25 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=SAMPLE dir=inout}
+T {SAMPLE} -55 84 0 0 0.2 0.2 {}
+L 4 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=VDD dir=inout}
+T {VDD} -55 104 0 0 0.2 0.2 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=VSS dir=inout}
+T {VSS} -55 124 0 0 0.2 0.2 {}
+T {@symname} -50 160 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

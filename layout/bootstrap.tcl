@@ -1,8 +1,9 @@
-# Bootstrapped switch layout
+# Bootstrapped switch pair layout
 
 # Device sizes as in the schematic: model, total width and length in um, fingers
 set sizes {
-    MS   {nmos 15.0 0.13 6}
+    MS   {nmos 7.5 0.13 4}
+    REP  {nmos 7.5 0.13 4}
     MB   {nmos 2.0 0.13 1}
     MR   {nmos 6.0 0.13 3}
     MC   {pmos 2.0 0.13 1}
@@ -30,8 +31,10 @@ set cap_columns 2
 
 # Nets of each device: even stripes, gate, odd stripes, counted from the left.
 # MS has VOUT on its odd stripes, the inner diffusions, and VIN on the outer ones.
+# REP is MS's stripe pattern in metal alone, with the other side's input (VINX) in place of VIN.
 set nets {
     MS  {VIN GATE VOUT}           MB  {VIN GATE BOOST_LO}
+    REP {VINX - VOUT}
     MC  {BOOST_HI GATE VDD}       MP  {BOOST_HI PASS_G GATE}
     MV  {CASCODE VDD GATE}        MT  {CASCODE BOOST_HI GATE}
     MXG {BOOST_LO GATE PASS_G}    MXS {BOOST_LO SAMPLE PASS_G}
@@ -53,9 +56,9 @@ set nets {
 set rows {
     boost {
         well BOOST_HI
-        nmos {MV MT MS MB MXG}
-        pmos {-  -  MP MC -}
-        lower {CASCODE BOOST_LO PASS_G GATE/VIN VOUT}
+        nmos {MV MT REP MS MB MXG}
+        pmos {-  -  -   MP MC -}
+        lower {CASCODE BOOST_LO PASS_G GATE/VINX/VIN VOUT}
         gates {GATE VDD BOOST_HI PASS_G}
         upper {GATE VDD}
     }
@@ -75,6 +78,10 @@ set pitch 0.42
 set gap 0.9
 set rail 0.48
 
+# Replicas drawn without a device, and the channel between the two switches in um
+set replicas {REP}
+set channel 2.4
+
 drc off
 snap internal
 load bootstrap -force
@@ -85,7 +92,19 @@ proc snapped {value} {
     return [expr {($value < 0 ? -$steps : $steps) * $::grid}]
 }
 
+# Mirror the positive switch about the channel's centre line
+set mirror 0
+set axis [expr {-1.2 - $channel / 2.0}]
+proc tx {x} {
+    if {$::mirror} {
+        return [expr {2.0 * $::axis - $x}]
+    }
+    return $x
+}
+
 proc rect {layer x1 y1 x2 y2} {
+    set x1 [tx $x1]
+    set x2 [tx $x2]
     set left [snapped [expr {min($x1, $x2)}]]
     set right [snapped [expr {max($x1, $x2)}]]
     set bottom [snapped [expr {min($y1, $y2)}]]
@@ -126,7 +145,7 @@ proc via4 {x y} {
 }
 
 proc labelled {name layer x y} {
-    set x [snapped $x]
+    set x [snapped [tx $x]]
     set y [snapped $y]
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
@@ -163,9 +182,6 @@ proc half_width {name} {
 proc place {name x gate_y} {
     lassign [drawn_size $name] model width length fingers
     set top [expr {$model eq "nmos"}]
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$model w $width l $length \
-        nf $fingers guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 \
-        topc $top botc [expr {1 - $top}]]
     set offset [pad_offset $width $length]
     # the generator centres the device's outline, not its diffusion
     set skew [expr {($offset + 0.15 - $width / 2.0 - 0.18) / 2.0}]
@@ -176,10 +192,22 @@ proc place {name x gate_y} {
         set centre [expr {$gate_y + $offset}]
         set origin [expr {$centre - $skew}]
     }
-    box [snapped $x]um [snapped $origin]um [snapped $x]um [snapped $origin]um
-    getcell $cell child 0 0
-    identify $name
     set step [stripe_pitch $width $length]
+    if {$name in $::replicas} {
+        # stripes where the device's contacts would be, with no diffusion or gate
+        set reach [expr {$width / 2.0 - 0.07}]
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set stripe [expr {$x + ($index - $fingers / 2.0) * $step}]
+            rect metal1 [expr {$stripe - 0.13}] [expr {$centre - $reach}] [expr {$stripe + 0.13}] [expr {$centre + $reach}]
+        }
+    } else {
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_$model w $width l $length \
+            nf $fingers guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 \
+            topc $top botc [expr {1 - $top}]]
+        box [snapped [tx $x]]um [snapped $origin]um [snapped [tx $x]]um [snapped $origin]um
+        getcell $cell child 0 0
+        identify ${name}_$::side
+    }
     set stripes {}
     for {set index 0} {$index <= $fingers} {incr index} {
         lappend stripes [expr {$x + ($index - $fingers / 2.0) * $step}]
@@ -288,6 +316,24 @@ proc stack_tracks {row channel list y} {
     return $y
 }
 
+# Name a net as the schematic does, on this side's switch
+proc port_name {net} {
+    switch -- $net {
+        VIN {return VIN$::side}
+        VINX {return VIN$::other}
+        VOUT {return TOP$::side}
+        SAMPLE - VDD - VSS {return $net}
+    }
+    return ${net}_$::side
+}
+
+# Draw the negative switch as it stands and the positive one mirrored left of it
+# The input buses below the cell are drawn once both switches are placed.
+set bus_a -0.55
+set bus_b [expr {$bus_a - $pitch}]
+set inputs [dict create]
+foreach {side mirror other} {N 0 P P 1 N} {
+
 # Place the rows
 set devices [dict create]
 set column_x [dict create]
@@ -363,6 +409,9 @@ proc between {row column {offset 0.0}} {
 foreach {row spec} $rows {
     foreach n [dict get $spec nmos] p [dict get $spec pmos] {
         connect_stripes $row $n
+        if {$n in $replicas} {
+            continue
+        }
         if {$p eq "-"} {
             connect_gate $row $n
             continue
@@ -384,7 +433,7 @@ set vss_x -0.6
 set vdd_x [snapped [expr {$widest + 0.6}]]
 
 # Draw the risers between channels and rows
-# GATE rises beside MS, from MT's and MV's drains to MP's drain.
+# GATE rises beside the replica, from MT's and MV's drains to MP's drain.
 riser GATE [between boost 1] {{boost lower} {boost gates} {boost upper}}
 riser PASS_G [between logic 5] {{boost lower} {boost gates} {logic lower} {logic upper}}
 riser CASCODE [between logic 4 -0.45] {{boost lower} {logic lower}}
@@ -447,11 +496,11 @@ set cap_bottom [dict get $rails boost bottom]
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side \
     wmin 1.14 lmin 1.14 cap_surround 0 doports 0]
 for {set unit 0} {$unit < $cap_units} {incr unit} {
-    set x [snapped [expr {$cap_left + $mim / 2.0 + ($unit % $cap_columns) * $cap_step}]]
+    set x [snapped [tx [expr {$cap_left + $mim / 2.0 + ($unit % $cap_columns) * $cap_step}]]]
     set y [snapped [expr {$cap_bottom + $mim / 2.0 + ($unit / $cap_columns) * $cap_step}]]
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cap_cell child 0 0
-    identify CB$unit
+    identify CB${unit}_$side
 }
 set cap_right [expr {$cap_left + $cap_columns * $cap_step - 0.6}]
 set cap_top [expr {$cap_bottom + $cap_rows * $cap_step - 0.6}]
@@ -481,6 +530,16 @@ centred metal5 $island_x $y 0.62 0.62
 centred via5 $island_x $y 0.62 0.62
 rect metal6 [expr {$island_x - 0.82}] [expr {$y - 0.82}] [expr {$cap_left}] [expr {$y + 0.82}]
 
+# Take MS's input and the replica's down to the buses from their first stripes, VINP's bus the upper one
+# VINN's risers cross VINP's bus, which is where the two inputs cross.
+foreach name {MS REP} net {VIN VINX} {
+    set x [lindex [dict get $devices $name stripes] 0]
+    set bus [expr {[port_name $net] eq "VINP" ? $bus_a : $bus_b}]
+    riser $net $x {{boost lower}} [list $bus]
+    via2 $x $bus
+    dict lappend inputs [port_name $net] [tx $x]
+}
+
 # Draw the tracks
 set spans {}
 dict for {key xs} $reach {
@@ -509,7 +568,7 @@ foreach one $spans {
 # Label the ports and the nets the sampler bench probes
 proc label_track {name row channel} {
     set xs [dict get $::reach [list $row $channel $name]]
-    labelled $name metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.12}] [track_y $row $channel $name]
+    labelled [port_name $name] metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.12}] [track_y $row $channel $name]
 }
 label_track VIN boost lower
 label_track VOUT boost lower
@@ -522,7 +581,7 @@ label_track SAMPLE_B logic lower
 label_track DELAY logic lower
 label_track LO_RESET logic lower
 label_track DISCHARGE logic lower
-labelled BOOST_HI metal1 [expr {$edge_left + 0.2}] $boost_rail
+labelled [port_name BOOST_HI] metal1 [expr {$edge_left + 0.2}] $boost_rail
 labelled VSS metal1 [expr {$edge_left + 0.2}] [dict get $rails boost bottom]
 labelled VDD metal1 [expr {$edge_left + 0.2}] $vdd_rail
 
@@ -537,12 +596,32 @@ foreach one $risers {
     }
 }
 
+}
+set mirror 0
+
+# Join the supply rails and SAMPLE across the channel
+set left [expr {2.0 * $axis - $edge_left}]
+foreach y [list [dict get $rails boost bottom] [dict get $rails logic bottom] $vdd_rail] {
+    rect metal1 $left [expr {$y - $rail / 2.0}] $edge_left [expr {$y + $rail / 2.0}]
+}
+set y [track_y logic gates SAMPLE]
+set start [expr {[tcl::mathfunc::min {*}[dict get $reach [list logic gates SAMPLE]]] - 0.145}]
+rect metal2 [expr {2.0 * $axis - $start}] [expr {$y - 0.1}] $start [expr {$y + 0.1}]
+
+# Draw the input buses and label them at the channel's centre line
+foreach net {VINP VINN} y [list $bus_a $bus_b] {
+    set xs [dict get $inputs $net]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.1}]
+    labelled $net metal2 $axis $y
+}
+
 # Write the cell
 set cell_right [expr {$cap_right + 0.6}]
-set cell_bottom [expr {min(0.0, $cap_bottom - 0.6)}]
+set cell_bottom [expr {min(0.0, $cap_bottom - 0.6, $bus_b - 0.3)}]
 set cell_top [expr {max($device_top, $cap_top + 0.6)}]
 select top cell
-puts "bootstrap: [format %.2f [expr {$cell_right - $edge_left}]] x [format %.2f [expr {$cell_top - $cell_bottom}]] um"
+puts "bootstrap: [format %.2f [expr {2.0 * ($cell_right - $axis)}]] x [format %.2f [expr {$cell_top - $cell_bottom}]] um"
 file mkdir build/layout
 gds write build/layout/bootstrap.gds
 quit -noprompt

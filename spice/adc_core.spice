@@ -5,9 +5,8 @@
 + DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
 + Q VDD VSS
 
-* sampling switches
-Xswitch_p VINP TOPP SAMPLE VDD VSS bootstrap
-Xswitch_n VINN TOPN SAMPLE VDD VSS bootstrap
+* sampling switch pair, with each switch's feedthrough replica fed from the other input
+Xswitch VINP VINN TOPP TOPN SAMPLE VDD VSS bootstrap
 
 * arrays, dummy unit held at VREF
 Xarray_p TOPP PLATEP8 PLATEP7 PLATEP6 PLATEP5 PLATEP4 PLATEP3 PLATEP2 PLATEP1 PLATEP0 VREFA VSS cdac

@@ -15,7 +15,7 @@ from guibisar.waves import read_table  # noqa: E402
 
 SIGNAL_BIN = 7
 FRAMES = 16
-SWITCHES = ("Xswp", "Xmon")
+SWITCHES = ("Xsw",)
 HARMONICS = 5
 
 
@@ -32,7 +32,7 @@ def harmonic_bins(frames, signal_bin, harmonics=HARMONICS):
 
 
 def switch_stress(run_dir, switches=SWITCHES):
-    """Worst terminal pair of each switch from the deck's table of net-pair maxima."""
+    """Worst terminal pair of each switch instance from the deck's table of net-pair maxima."""
     pairs = measure.read_pair_table(run_dir / "stress.txt")
     cells = (run_dir / "cells.spice").read_text()
     deck = (run_dir / "run.sp").read_text()
@@ -51,7 +51,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--frames", type=int, default=FRAMES, help="frames in the deck's record")
     parser.add_argument("--signal-bin", type=int, default=SIGNAL_BIN, help="input cycles in the record")
-    parser.add_argument("--switches", nargs="+", default=SWITCHES, help="switch instances whose stress counts")
+    parser.add_argument("--switches", nargs="+", default=SWITCHES, help="switch-pair instances whose stress counts")
     args = parser.parse_args(argv)
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
 

@@ -1,4 +1,4 @@
-Sampler, short record: bootstrapped switches on the arrays, 12 frames of a near-Nyquist sine
+Sampler, short record: bootstrapped switch pair on the arrays, 12 frames of a near-Nyquist sine
 
 .param vdd=1.2 vref=0.9
 .param frame=80n reset=20n frames=12
@@ -25,10 +25,9 @@ Rinn inn_src inn 50
 Vsample sample_src 0 PULSE(0 {vdd} {reset+sample_on-rise/2} {rise} {rise} {sample_off-sample_on-rise} {frame})
 Xbuf sample sample_src vdd_buf 0 sg13g2_buf_2
 
-* switches and arrays in the sampling state
+* switch pair and arrays in the sampling state
 * The lane's on-resistance monitor is left out, which keeps a run near 2 CPU minutes.
-Xswp inp outp sample vdd_sw 0 bootstrap
-Xswn inn outn sample vdd_sw 0 bootstrap
+Xsw inp inn outp outn sample vdd_sw 0 bootstrap
 Xcdacp outp 0 vref vref vref vref vref vref vref vref vref 0 cdac
 Xcdacn outn 0 vref vref vref vref vref vref vref vref vref 0 cdac
 
@@ -42,23 +41,34 @@ Xcmp outp outn vdd_cmp 0 cmp_q vdd_cmp 0 comparator
 .options method=gear reltol=1e-4 rshunt=1e12
 .csparam vdd_level={vdd} reset_time={reset} frame_time={frame} frame_count={frames}
 .save v(inp) v(inn) v(outp) v(outn) i(vsw)
-* every net of the sampled switch, for device stress
-.save v(sample) v(vdd_sw) v(xswp.gate) v(xswp.boost_hi) v(xswp.boost_lo) v(xswp.pass_g) v(xswp.cascode)
-+ v(xswp.discharge) v(xswp.sample_b) v(xswp.delay) v(xswp.lo_reset)
+* every net of both switches, for device stress
+.save v(sample) v(vdd_sw) v(xsw.gate_p) v(xsw.boost_hi_p) v(xsw.boost_lo_p) v(xsw.pass_g_p) v(xsw.cascode_p)
++ v(xsw.discharge_p) v(xsw.sample_b_p) v(xsw.delay_p) v(xsw.lo_reset_p)
++ v(xsw.gate_n) v(xsw.boost_hi_n) v(xsw.boost_lo_n) v(xsw.pass_g_n) v(xsw.cascode_n)
++ v(xsw.discharge_n) v(xsw.sample_b_n) v(xsw.delay_n) v(xsw.lo_reset_n)
 .tran 20p {reset+frames*frame} 0 20p
 
 .control
 set num_threads=1
 run
 
-* largest voltage between every two nets of one switch over the run, at the simulator's own points
+* largest voltage between every two nets of each switch over the run, at the simulator's own points
 * The discharge transient lasts about 20 ps, so a resampled grid would miss its peak.
 echo "net_a net_b max_v" > stress.txt
-set sampled = ( inp outp sample vdd_sw xswp.gate xswp.boost_hi xswp.boost_lo xswp.pass_g xswp.cascode xswp.discharge xswp.sample_b xswp.delay xswp.lo_reset )
-foreach first $sampled
+set positive = ( inp outp sample vdd_sw xsw.gate_p xsw.boost_hi_p xsw.boost_lo_p xsw.pass_g_p xsw.cascode_p xsw.discharge_p xsw.sample_b_p xsw.delay_p xsw.lo_reset_p )
+set negative = ( inn outn sample vdd_sw xsw.gate_n xsw.boost_hi_n xsw.boost_lo_n xsw.pass_g_n xsw.cascode_n xsw.discharge_n xsw.sample_b_n xsw.delay_n xsw.lo_reset_n )
+foreach first $positive
   let stress = vecmax(abs(v($first)))
   echo "$first 0 $&stress" >> stress.txt
-  foreach second $sampled
+  foreach second $positive
+    let stress = vecmax(abs(v($first) - v($second)))
+    echo "$first $second $&stress" >> stress.txt
+  end
+end
+foreach first $negative
+  let stress = vecmax(abs(v($first)))
+  echo "$first 0 $&stress" >> stress.txt
+  foreach second $negative
     let stress = vecmax(abs(v($first) - v($second)))
     echo "$first $second $&stress" >> stress.txt
   end

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from benches import power_post, sampler_post, stimulus, testmode_post
+from benches import feedthrough_post, power_post, sampler_post, stimulus, testmode_post
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 1 / 150e6
@@ -90,41 +90,57 @@ def test_power_post_fails_on_a_record_too_short_for_two_frames(tmp_path):
     assert run_post("power_post.py", tmp_path).returncode != 0
 
 
-SWITCH_CELL = """.subckt bootstrap VIN VOUT SAMPLE VDD VSS
-XMS VOUT GATE VIN VSS sg13_lv_nmos w=15u l=0.13u ng=6 m=1
-XMT GATE BOOST_HI CASCODE VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+SWITCH_CELL = """.subckt bootstrap VINP VINN TOPP TOPN SAMPLE VDD VSS
+XMS_P TOPP GATE_P VINP VSS sg13_lv_nmos w=7.5u l=0.13u ng=4 m=1
+XMT_P GATE_P BOOST_HI_P CASCODE_P VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMS_N TOPN GATE_N VINN VSS sg13_lv_nmos w=7.5u l=0.13u ng=4 m=1
+XMT_N GATE_N BOOST_HI_N CASCODE_N VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 .ends
 """
-SAMPLER_DECK = "sampler\nXswp inp outp sample vdd_sw 0 bootstrap\nXmon mon_in mon_out sample_mon vdd_mon 0 bootstrap\n"
+SAMPLER_DECK = ("sampler\nXsw inp inn outp outn sample vdd_sw 0 bootstrap\n"
+                "Xmon mon_p mon_n mon_tp mon_tn sample_mon vdd_mon 0 bootstrap\n")
 
 
-def stress_table(monitor_gate_in):
+def stress_table(negative_gate_in=1.1, monitor_gate_in=1.1):
+    """Both switches of both pairs at 1.25 V gate to output, with two gate-to-input figures set."""
     lines = ["net_a net_b max_v"]
-    for prefix, nets in (("xswp", ("inp", "outp")), ("xmon", ("mon_in", "mon_out"))):
-        vin, vout = nets
-        gate = f"{prefix}.gate"
-        lines += [f"{vout} {vin} 0.9", f"{gate} {vin} 1.2", f"{gate} {vout} 1.25",
-                  f"{gate} {prefix}.boost_hi 0.05", f"{gate} {prefix}.cascode 0.6",
-                  f"{prefix}.boost_hi {prefix}.cascode 0.55"]
-    lines[2 + 6] = f"xmon.gate mon_in {monitor_gate_in}"
+    for prefix, sides in (("xsw", (("p", "inp", "outp"), ("n", "inn", "outn"))),
+                          ("xmon", (("p", "mon_p", "mon_tp"), ("n", "mon_n", "mon_tn")))):
+        for side, vin, vout in sides:
+            gate = f"{prefix}.gate_{side}"
+            gate_in = {("xsw", "n"): negative_gate_in, ("xmon", "p"): monitor_gate_in}.get((prefix, side), 1.2)
+            lines += [f"{vout} {vin} 0.9", f"{gate} {vin} {gate_in}", f"{gate} {vout} 1.25",
+                      f"{gate} {prefix}.boost_hi_{side} 0.05", f"{gate} {prefix}.cascode_{side} 0.6",
+                      f"{prefix}.boost_hi_{side} {prefix}.cascode_{side} 0.55"]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("monitor_gate_in, expected", [(1.1, (1.25, "MS", "gd", "Xswp")),
-                                                       (1.4, (1.4, "MS", "gs", "Xmon"))])
-def test_sampler_stress_names_the_worst_device_of_either_switch(tmp_path, monitor_gate_in, expected):
+@pytest.mark.parametrize("negative_gate_in, expected", [(1.1, (1.25, "MS_P", "gd", "Xsw")),
+                                                        (1.3, (1.3, "MS_N", "gs", "Xsw"))])
+def test_sampler_stress_names_the_worst_device_of_either_switch(tmp_path, negative_gate_in, expected):
     (tmp_path / "cells.spice").write_text(SWITCH_CELL)
     (tmp_path / "run.sp").write_text(SAMPLER_DECK)
-    (tmp_path / "stress.txt").write_text(stress_table(monitor_gate_in))
+    (tmp_path / "stress.txt").write_text(stress_table(negative_gate_in))
     worst = sampler_post.switch_stress(tmp_path)
     print("worst:", worst)
     assert worst == expected
 
 
-def test_sampler_stress_fails_on_a_net_the_deck_did_not_measure(tmp_path):
-    (tmp_path / "cells.spice").write_text(SWITCH_CELL.replace("CASCODE VSS", "TAP VSS"))
+@pytest.mark.parametrize("monitor_gate_in, expected", [(1.1, (1.25, "MS_P", "gd", "Xsw")),
+                                                       (1.4, (1.4, "MS_P", "gs", "Xmon"))])
+def test_sampler_stress_names_the_worst_of_the_listed_pairs(tmp_path, monitor_gate_in, expected):
+    (tmp_path / "cells.spice").write_text(SWITCH_CELL)
     (tmp_path / "run.sp").write_text(SAMPLER_DECK)
-    (tmp_path / "stress.txt").write_text(stress_table(1.1))
+    (tmp_path / "stress.txt").write_text(stress_table(monitor_gate_in=monitor_gate_in))
+    worst = sampler_post.switch_stress(tmp_path, ("Xsw", "Xmon"))
+    print("worst:", worst)
+    assert worst == expected
+
+
+def test_sampler_stress_fails_on_a_net_the_deck_did_not_measure(tmp_path):
+    (tmp_path / "cells.spice").write_text(SWITCH_CELL.replace("CASCODE_N VSS", "TAP_N VSS"))
+    (tmp_path / "run.sp").write_text(SAMPLER_DECK)
+    (tmp_path / "stress.txt").write_text(stress_table())
     with pytest.raises(sampler_post.measure.MeasurementError):
         sampler_post.switch_stress(tmp_path)
 
@@ -137,7 +153,7 @@ def sampler_run(run_dir, frames, signal_bin, spur_dbc, monitor_gate_in=1.1):
     write_table(run_dir / "held.txt", table)
     (run_dir / "cells.spice").write_text(SWITCH_CELL)
     (run_dir / "run.sp").write_text(SAMPLER_DECK)
-    (run_dir / "stress.txt").write_text(stress_table(monitor_gate_in))
+    (run_dir / "stress.txt").write_text(stress_table(monitor_gate_in=monitor_gate_in))
 
 
 def figure(output, name):
@@ -162,8 +178,8 @@ def test_sampler_post_measures_a_known_spur_on_each_record(tmp_path, frames, sig
 def test_sampler_post_counts_the_stress_of_the_listed_switches_only(tmp_path):
     sampler_run(tmp_path, 12, 5, 72.0, monitor_gate_in=1.4)
     record = ["--frames", "12", "--signal-bin", "5"]
-    both = run_post("sampler_post.py", tmp_path, *record)
-    sampled = run_post("sampler_post.py", tmp_path, *record, "--switches", "Xswp")
+    both = run_post("sampler_post.py", tmp_path, *record, "--switches", "Xsw", "Xmon")
+    sampled = run_post("sampler_post.py", tmp_path, *record)
     print(both.stdout, sampled.stdout)
     assert figure(both.stdout, "stress_max_v") == pytest.approx(1.4)
     assert figure(sampled.stdout, "stress_max_v") == pytest.approx(1.25)
@@ -267,3 +283,63 @@ def test_testmode_fails_on_a_lost_clock_edge_or_a_short_record():
     keep = table["time"] < START + 150 * PERIOD
     with pytest.raises(testmode_post.measure.MeasurementError):
         testmode_post.transitions({name: wave[keep] for name, wave in table.items()}, VDD / 2, 512)
+
+
+def feedthrough_levels(own=(0.0016, 0.0015), cross=(0.0015, 0.0016), drift=(2e-5, -1e-5), step=(0.4, 0.4)):
+    """Inputs and plates at the three reads for known shares, each plate drifting alike in both runs."""
+    inp = np.array([0.55, 0.55 + step[0], 0.55 + step[0]])
+    inn = np.array([0.55, 0.55, 0.55 + step[1]])
+    creep = np.array([0.0, 1.0, 1.6])
+    still_outp = 0.54 + drift[0] * creep
+    still_outn = 0.54 + drift[1] * creep
+    outp = still_outp.copy()
+    outn = still_outn.copy()
+    outp[1:] += own[0] * step[0]
+    outp[2:] += cross[0] * step[1]
+    outn[1:] += cross[1] * step[0]
+    outn[2:] += own[1] * step[1]
+    return {"time": np.array([14e-9, 17.5e-9, 21e-9]), "inp": inp, "inn": inn, "outp": outp, "outn": outn,
+            "still_outp": still_outp, "still_outn": still_outn}
+
+
+def test_feedthrough_shares_have_their_known_values_and_signs():
+    result = feedthrough_post.shares(feedthrough_levels(own=(0.0016, -0.0004), cross=(0.0015, 0.0002), step=(0.4, -0.2)))
+    print(result)
+    assert result["p"] == pytest.approx((0.0016, 0.0015), abs=1e-9)
+    assert result["n"] == pytest.approx((-0.0004, 0.0002), rel=1e-6)
+
+
+@pytest.mark.parametrize("own, expected", [((0.0020, 0.0015), 0.05), ((0.0015, 0.0017), 0.01)])
+def test_feedthrough_post_prints_the_worse_side(tmp_path, own, expected):
+    write_table(tmp_path / "levels.txt", feedthrough_levels(own=own))
+    result = run_post("feedthrough_post.py", tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert figure(result.stdout, "feedthrough_pct") == pytest.approx(expected, abs=1e-6)
+
+
+def test_feedthrough_post_prints_a_magnitude_when_the_replica_is_larger(tmp_path):
+    write_table(tmp_path / "levels.txt", feedthrough_levels(own=(0.0010, 0.0016), cross=(0.0030, 0.0016)))
+    result = run_post("feedthrough_post.py", tmp_path)
+    assert figure(result.stdout, "feedthrough_pct") == pytest.approx(0.2, abs=1e-6)
+    assert figure(result.stdout, "cross_p_pct") == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", ["no step", "both step", "swapped order", "two reads", "no still run", "garbled"])
+def test_feedthrough_post_fails_on_a_bad_record(tmp_path, change):
+    levels = feedthrough_levels()
+    if change == "no step":
+        levels["inn"] = np.full(3, 0.55)
+    elif change == "both step":
+        levels["inn"] = levels["inp"].copy()
+    elif change == "swapped order":
+        levels["time"] = levels["time"][::-1].copy()
+    elif change == "two reads":
+        levels = {name: column[:2] for name, column in levels.items()}
+    elif change == "no still run":
+        del levels["still_outn"]
+    write_table(tmp_path / "levels.txt", levels)
+    if change == "garbled":
+        (tmp_path / "levels.txt").write_text("time inp inn outp outn\n1 2 3\n")
+    assert run_post("feedthrough_post.py", tmp_path).returncode != 0
+    assert run_post("feedthrough_post.py", tmp_path / "missing").returncode != 0

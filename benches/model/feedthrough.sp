@@ -2,8 +2,10 @@ model parameters: input feedthrough onto the held top plates through the open sw
 
 * The switches sample the common mode, then open, and the inputs swing to the levels of the
 * extreme codes, one up and one down. Each top plate's move is read against its own input's move.
-* The drawn switch couples its input to its output through about 3 fF of interleaved stripes,
-* which a conversion sees as the input moves.
+* Each drawn switch couples its own input to its plate through about 1.8 fF of interleaved
+* stripes, and its replica couples the other input through about as much. With the inputs moving
+* in opposite directions, each plate's move against its own input's move is the difference of
+* the two shares.
 
 .param vdd=1.2 vref=0.9
 .param cm=0.55 input_low=0.125 input_high=0.975

@@ -1,10 +1,16 @@
-Bootstrapped switch
-===================
+Bootstrapped switch pair
+========================
 
 Design
 ------
 
-The switch is the classic bootstrapped NMOS of Abo and Gray. While SAMPLE is
+The cell holds both sampling switches, one for each top plate, side by side
+and mirrored (ports VINP, VINN, TOPP, TOPN, SAMPLE, VDD and VSS). The nets and
+devices of each switch carry the suffix _P or _N in the schematic and the
+layout. Each switch has a replica of its input-to-output coupling, fed from the
+other side's input, which is described under Feedthrough replica below.
+
+Each switch is the classic bootstrapped NMOS of Abo and Gray. While SAMPLE is
 low, the boost capacitor CB is charged to VDD by MC and MR, and the gate of MS
 is held at VSS through the discharge path. When SAMPLE rises, MXS pulls PASS_G
 down, MP connects the top of CB to the gate, and MB puts the bottom of CB on the
@@ -26,8 +32,11 @@ low input turns off about as fast as a high one.
      - Size
      - Function
    * - MS
-     - 15 um, 6 fingers, VOUT on the drain
+     - 7.5 um, 4 fingers, VOUT on the drain
      - switch
+   * - replica
+     - MS's stripe pattern in metal alone
+     - coupling from the other input onto the top plate
    * - CB
      - four cap_cmim units of 13.47 um square, 1.10 pF
      - boost capacitor
@@ -223,10 +232,8 @@ extracted core, outside CI). Its drain junction and overlap added 13.4 fF to
 each top plate, and the gain rose to 1.055 to 1.065 codes per LSB, beyond the 5%
 that the convert measurement accepts for the best-fit line at ff_1p32V_85C, with
 the codes clipping beyond 0.844 V. The dummy was taken out again. The model now
-measures the feedthrough and adds it (the model notes, Failures met). A dummy
-that adds less to the top plate, such as a replica of the stripes in metal alone,
-or a smaller parasitic elsewhere on the top plate, would let the cancellation back
-in.
+measures the feedthrough and adds it (the model notes, Failures met). The pair
+now carries a replica in metal alone (Feedthrough replica, under Layout).
 
 Two signoff sim runs of the same configuration and bench, started together,
 empty each other's run folder. Parallel runs need configurations with
@@ -235,66 +242,101 @@ different names.
 Layout
 ------
 
-``layout/bootstrap.tcl`` draws the switch in Magic with the kit's device
-generators (``make layout`` writes build/layout/bootstrap.gds). The cell is
-48.89 um by 28.74 um (1405 um2). The devices stand in two rows on the left and
-the boost capacitor fills the right, as four cap_cmim units of 13.47 um square
-in a 2 by 2 grid on one Metal5 bottom plate (BOOST_LO) under one TopMetal1
-sheet (BOOST_HI). Four units of 13.47 um give 1097.3 fF against 1097.8 fF for
-the single 27 um unit, because their larger perimeter makes up most of the
-smaller area.
+``layout/bootstrap.tcl`` draws the pair in Magic with the kit's device
+generators (``make layout`` writes build/layout/bootstrap.gds). The negative
+switch is drawn as it stands and the positive one mirrored left of it, with a
+2.4 um channel between their device areas, so the cell is 100.18 um by 29.65
+um (2955 um2) with a boost capacitor at each outer end. Each boost capacitor is
+four cap_cmim units of 13.47 um square in a 2 by 2 grid on one Metal5 bottom
+plate (BOOST_LO) under one TopMetal1 sheet (BOOST_HI). Four units of 13.47 um
+give 1097.3 fF against 1097.8 fF for the single 27 um unit, because their
+larger perimeter makes up most of the smaller area.
 
-The lower row holds MS, MB, MC, MP, MT, MV and MXG. Its N-well and tie rail
-are on BOOST_HI, which is the bulk of MC and MP, and the top plate comes down
-to that rail through a Metal5 island beside the bottom plate. The upper row
-holds the inverter, the reset delay, MR, MD, MU, MDP, MX and MXS, in an N-well
-on VDD. Each row has a substrate tie rail below its NMOS devices, and the
-project's rule script finds every N+ area within 5.33 um of a tie.
+Each switch's lower row holds MV, MT, the replica, MS, MB and MXG, with MC and
+MP above MS and MB. Its N-well and tie rail are on BOOST_HI, which is the bulk
+of MC and MP, and the top plate comes down to that rail through a Metal5 island
+beside the bottom plate. The two BOOST_HI wells are 2.4 um apart, more than the
+spacing between wells on different nets. The upper row holds the inverter, the
+reset delay, MR, MD, MU, MDP, MX and MXS, in an N-well on VDD. Each row has a
+substrate tie rail below its NMOS devices, and the project's rule script finds
+every N+ area within 5.33 um of a tie. The VSS and VDD rails and the SAMPLE
+track run on across the channel, so each switch sees SAMPLE on the same track.
 
-MS has VOUT on its three inner diffusions and VIN on the four outer ones.
-The VOUT and VIN tracks are the two nearest MS, so that its stripes stay
-short. GATE joins the gates of MS, MB, MC and MXG, the drains of MT and MV and
-the drain of MP with one riser between MT and MS, and no VSS wire runs beside
-it. The ports and the nets that the sampler bench probes are labelled on metal
-in the top cell.
+MS has VOUT (TOPP or TOPN) on its two inner diffusions and VIN on the three
+outer ones. The VOUT and VIN tracks are the two nearest MS, so that its stripes
+stay short. GATE joins the gates of MS, MB, MC and MXG, the drains of MT and MV
+and the drain of MP with one riser between MT and the replica, and no VSS wire
+runs beside it. The ports and the nets that the sampler bench probes are
+labelled on metal in the top cell.
+
+Feedthrough replica
+~~~~~~~~~~~~~~~~~~~
+
+The open switch couples its input onto its held top plate through the stripes
+of MS. Each switch therefore has a replica of those stripes beside MS, drawn in
+Metal1 alone with MS's pitch, width and length and no diffusion or gate, and
+with its tracks in the same two rows as MS's. The replica's inner stripes are
+on the switch's own top plate and its outer ones on the other side's input, so
+a differential input move reaches each plate twice with opposite signs and
+only the common mode is left. The extraction uses one set of wiring
+coefficients at every corner, so the coupling and its replica track each
+other.
+
+Both inputs leave their tracks on Metal3 risers from the first stripe of MS and
+of the replica, and reach two Metal2 buses below the VSS rail, VINP's the upper
+one. VINN's risers cross VINP's bus, which is where the inputs cross, inside the
+cell. The inputs enter as a pair at the buses' centre, no input runs over a
+top-plate sheet, and both risers stand the same distance from the top-plate
+track.
+
+LVS refuses an ideal capacitor, the kit's wire load (cparasitic) included, and
+the kit has no metal capacitor. The replica is therefore shown in the schematic
+as a cap_cpara symbol with ``spice_ignore`` set, which keeps it out of the
+netlist. Only the extraction carries it, like the MS coupling that it cancels,
+and the feedthrough row checks it.
 
 .. image:: ../bootstrap_layout.png
 
-.. list-table:: Extracted wiring capacitance
+.. list-table:: Extracted wiring capacitance, each side
    :header-rows: 1
 
    * - Net
      - Total
      - Largest parts
+   * - TOP
+     - 4.28 fF
+     - 1.84 fF to its own input (MS), 1.80 fF to the other input (replica), 0.28 fF to GATE, 0.22 fF to VSS
    * - GATE
-     - 9.9 fF
-     - 3.3 fF to CASCODE (MT and MV), 1.9 fF to VDD, 1.8 fF to BOOST_HI, 1.6 fF to VSS
-   * - VOUT
-     - 3.6 fF
-     - 3.1 fF to VIN (the interleaved stripes of MS)
+     - 9.7 fF
+     - 2.9 fF to CASCODE (MT and MV), 2.4 fF to VDD, 1.9 fF to BOOST_HI, 1.4 fF to VSS
    * - VIN
-     - 4.8 fF
-     - 3.1 fF to VOUT, 0.8 fF to BOOST_LO
+     - 10.8 to 11.1 fF
+     - 3.8 fF to the other input, 1.84 and 1.80 fF to the two plates, 1.6 to 1.7 fF to VSS
    * - BOOST_HI
      - 15.0 fF
      - 5.7 fF to VSS, 5.1 fF to BOOST_LO outside the units
 
 The 5.1 fF from BOOST_HI to BOOST_LO adds to CB. The rest of BOOST_HI's
 wiring and GATE's come to about 18 fF, which takes about 1.6% of the boost
-against 1.10 pF. In all, the cell has 73.5 fF of extracted wiring.
+against 1.10 pF. In all, the cell has 153.2 fF of extracted wiring. MS's two
+inner diffusions put 1.43 um2 of drain junction (9.0 um of perimeter) on each
+top plate, half of what the 15 um switch had.
 
 Drawn results
 ~~~~~~~~~~~~~
 
-``signoff/bootstrap.toml`` checks the drawn cell alone. It passes the kit's
-DRC and LVS and simulates the extracted switch in ``benches/sampler_short.sp``,
+``signoff/bootstrap.toml`` checks the drawn pair alone. It passes the kit's
+DRC and LVS and simulates the extracted pair in ``benches/sampler_short.sp``,
 a shorter copy of the lane's sampler bench. It has the same arrays, the
 schematic comparator on the top plates and the same frame timing, with 12
 frames of an input at 5/12 of the sample rate. Harmonics 2 to 5 fall into bins
-2, 3, 4 and 1. The on-resistance monitor is left out, so the stress figure
-covers the sampled switch alone and no on-resistance is printed.
+2, 3, 4 and 1. The on-resistance monitor is left out, so no on-resistance is
+printed. The stress figure covers every device of both switches. The extracted
+netlist numbers its devices, so the log names the worst one by its extracted
+name (at every corner a finger of MS, gate to top plate, while the switch is
+boosted).
 
-.. list-table:: Short sampler bench, extracted switch
+.. list-table:: Short sampler bench, extracted pair (signoff run of the pair)
    :header-rows: 1
 
    * - Figure
@@ -302,30 +344,70 @@ covers the sampled switch alone and no on-resistance is printed.
      - ss_1p08V_m20C
      - ff_1p32V_85C
    * - sfdr_dbc
-     - 91.2
-     - 87.6
-     - 88.7
+     - 91.3
+     - 85.0
+     - 98.5
    * - pedestal_mv
-     - 13.6
-     - 10.7
-     - 17.5
+     - 6.7
+     - 5.3
+     - 8.7
    * - power_uw, both switches
-     - 6.8
-     - 5.2
-     - 8.8
+     - 6.4
+     - 4.9
+     - 8.3
    * - stress_max_v
-     - 1.28 (MR, LO_RESET to BOOST_LO)
-     - 1.16 (MD drain-source)
-     - 1.42 (MR, LO_RESET to BOOST_LO)
-   * - CPU seconds
-     - 101
-     - 108
-     - 108
+     - 1.33 (MS gate to drain)
+     - 1.26 (MS gate to drain)
+     - 1.42 (MS gate to drain)
+   * - analysis seconds
+     - 85
+     - 79
+     - 88
 
-At tt the lane's 64-frame bench on the same extracted switch gives 93.6 dBc,
-with HD3 setting it at -93.6 dBc, and took 704 s of CPU. The short bench reads
-2.5 dB lower, with HD3 at -91.2 dBc and HD5 at -91.8 dBc. Its pedestal,
-power and stress agree with the long run within 0.01 mV, 0.01 uW and 1 mV.
+Halving MS halved the pedestal, and the SFDR at ss fell from 87.6 to 85.0 dBc,
+23 dB above the row.
+
+``benches/feedthrough.sp`` holds the extracted pair on the same arrays and
+comparator. The switches sample 0.55 V for 10 ns and open, then VINP and VINN
+are stepped up by 0.4 V one after the other, 3.5 ns apart. Each plate's move is
+read against the input that stepped, less its move in a second run with the
+inputs still, since the plates creep by tens of microvolts a window after the
+switches open. The row ``feedthrough`` takes the larger of the two sides'
+differences between the own and the cross share, at most 0.03%.
+
+.. list-table:: Feedthrough shares in %, extracted pair (signoff run of the pair)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+   * - own, positive and negative
+     - 0.1642, 0.1642
+     - 0.1507, 0.1507
+     - 0.1804, 0.1804
+   * - cross, positive and negative
+     - 0.1610, 0.1610
+     - 0.1478, 0.1477
+     - 0.1769, 0.1769
+   * - feedthrough
+     - 0.0033
+     - 0.0030
+     - 0.0035
+
+The replica couples 1.80 fF against MS's 1.84 fF in the extraction, and the
+shares differ by 2%. The rest of the own share is MS's own drain-to-source
+capacitance. The run takes about 5 s of analysis a corner. The planted fault
+``bootstrap_replica_short`` stops the positive replica's stripes at the
+centre line of the missing device, which LVS passes, and the row reads 0.044
+to 0.053%.
+
+In the lane at ff_1p32V_85C (convert, extracted core, outside CI) the codes
+beside 128 and 896 no longer move with the next frame's input. The best-fit
+slope is 1.0524 codes per LSB, beyond the 5% window of the convert measurement,
+so the run is refused with no good frame, as the dummy switch was. A line
+fitted to those codes by hand leaves at most 0.49 LSB, against 1.81 LSB before.
+The pair lands in the lane once the array's top-plate parasitic is cut.
 
 Layout problems met
 ~~~~~~~~~~~~~~~~~~~
@@ -342,3 +424,29 @@ Metal2 and Metal3 pads that failed the minimum area rules (M2.d and M3.d,
 A 16-frame short bench took 210 s of CPU at tt, because the extracted
 switch has one device for every finger (42 against 19) and three switches ran
 in the deck. With 12 frames and no monitor a run takes about 105 s.
+
+In the first cut of the pair the positive side's boost capacitor units were
+placed at the negative side's positions, because the mirror was applied to the
+drawn boxes but not to the units' placement. The two sides' units overlapped,
+and LVS found one merged cap_cmim. The units are now placed through the same
+mirror.
+
+Each input's riser first stood at the centre stripe of MS and of the replica,
+and the replica's came 0.33 um from the BOOST_LO riser, which the script's own
+spacing check refused. Both risers now leave from the first stripe.
+
+The first feedthrough bench took each plate's drift from a window with no step
+before the two steps. The drift slows after the switches open (52, 35 and 26
+uV in three windows at tt), which biased one side's difference by +0.0022% and
+the other's by -0.0022% (0.0055 and 0.0010% at tt). A second run with the
+inputs still now gives each window's drift, and both sides read 0.0032%.
+
+In that bench SAMPLE first rose 0.8 ns after the supplies, and at
+ss_1p08V_m20C the boost capacitor had not charged, so the plates sat at 0.095 V
+instead of 0.54 V. SAMPLE now rises 24 ns after the supplies, as after the
+lane's reset.
+
+A first planted fault halved the positive replica's stripe length above the
+row's centre line only. It took 0.25 fF from the replica, and the row read
+about 0.026%, under its limit, so that slip would pass. The fault kept is the
+stripes stopped at the centre line, which takes 0.50 fF.

@@ -6,9 +6,10 @@ model parameters: input feedthrough onto the held top plates through the open sw
 
 .param vdd=1.2 vref=0.9
 .param cm=0.55 input_low=0.125 input_high=0.975
-* SAMPLE is high from 2 to 8 ns, the inputs move at 11 and 15 ns, and the plates are read before
-* and 3 ns after each move, once the switch's gate has settled again.
-.param open=8n step1=11n step2=15n edge=100p
+* SAMPLE is high from 20 to 26 ns, the inputs move at 29 and 33 ns, and the plates are read before
+* and 3 ns after each move, once the switch's gate has settled again. SAMPLE waits for the boost
+* capacitors, which a rise 0.8 ns after the supplies left uncharged at ss_1p08V_m20C.
+.param sample=20n open=26n step1=29n step2=33n edge=100p
 .param before1={step1-0.1n} after1={step1+3n} before2={step2-0.1n} after2={step2+3n}
 .csparam before1={before1} after1={after1} before2={before2} after2={after2}
 .param tstop={after2+0.1n}
@@ -33,7 +34,7 @@ Rinn inn_source inn 50
 
 * one sample of the common mode, then the switches open; comparator in reset, DAC lines in the
 * sampling state
-Vsample sample_source 0 PWL(0 0 2n 0 2.05n {vdd} {open} {vdd} {open+50p} 0)
+Vsample sample_source 0 PWL(0 0 {sample} 0 {sample+50p} {vdd} {open} {vdd} {open+50p} 0)
 Xsample sample sample_source vdd 0 sg13g2_buf_4
 Vclk clk_source 0 {vdd}
 Xclk clk clk_source vdd 0 sg13g2_buf_4

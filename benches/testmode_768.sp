@@ -27,7 +27,7 @@ VTMC tmc 0 0
 
 * input frames, written by benches/stimulus.py
 * frame, mode, TM_CODE, input in LSB about the corner's own edge
-.param edge768={vdd<1.14 ? 244.961 : (vdd<1.26 ? 243.961 : (242.961))}
+.param edge768={vdd<1.14 ? 248.930 : (vdd<1.26 ? 248.100 : (247.400))}
 *  0 normal    0  -1.00
 *  1 normal    0  -0.50
 *  2 normal    0  +0.00
@@ -68,9 +68,9 @@ Cq q 0 5f
 
 * XSPICE would cut trtol to 1 and double the time steps. Set it to 12, above the analog default
 * of 7, because a convert run at ss_1p08V_m20C gave the same codes and a residue within 10 uV.
-* Keep reltol at 3e-4: convert runs at all three corners gave the codes of 1e-4 with residues
-* within 20 uV in a third less time, while 1e-3 moved codes at tt_1p20V_27C and ff_1p32V_85C.
-.options method=gear reltol=3e-4 xtrtol=12
+* Keep reltol at 2e-4: 3e-4 gave the codes of 1e-4 at all three corners but moved one code of a
+* mismatch sample, which 2e-4, 1.5e-4 and 3e-5 read as 1e-4 does, and 1e-3 moved codes at corners.
+.options method=gear reltol=2e-4 xtrtol=12
 .save v(valid) v(bit) v(data9) v(data8) v(inp_source) v(inn_source) v(rst_n) v(clk) v(tm)
 .tran 50p {tstop} 0 {maxstep} uic
 

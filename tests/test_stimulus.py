@@ -48,8 +48,9 @@ def test_sweeps_resolve_both_transitions(deck_edge):
             assert np.diff(levels) == pytest.approx([0.5] * 4)
 
 
-@pytest.mark.parametrize("supply, edge", [(1.08, 244.961), (1.2, 243.961), (1.32, 242.961)])
-def test_the_768_sweep_centres_on_its_own_corner(supply, edge):
+@pytest.mark.parametrize("supply", [1.08, 1.2, 1.32])
+def test_the_768_sweep_centres_on_its_own_corner(supply):
+    edge = stimulus.EDGES_768[supply]
     levels = [level for mode, _, level in stimulus.testmode_frames(768, supply) if mode == "normal"]
     print("768 sweep at", supply, "V:", levels)
     assert np.mean(levels) == pytest.approx(edge, abs=1e-9)

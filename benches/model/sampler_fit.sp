@@ -56,15 +56,15 @@ Xsample sample sample_source vdd 0 sg13g2_buf_4
 
 .control
 set num_threads=1
-save v(sample) v(xcore.topp) v(xcore.topn) v(xcore.xswitch_p.boost_hi) v(xcore.xswitch_p.boost_lo)
-+ v(xcore.xswitch_n.boost_hi) v(xcore.xswitch_n.boost_lo)
+save v(sample) v(xcore.topp) v(xcore.topn) v(xcore.xswitch.boost_hi_p) v(xcore.xswitch.boost_lo_p)
++ v(xcore.xswitch.boost_hi_n) v(xcore.xswitch.boost_lo_n)
 * Skip the operating point, which failed for some mismatch samples even with the supplies at zero.
 tran 20p $&tstop 0 100p uic
 print fin amplitude cm
 
 * find SAMPLE's fall at the switches, then read the held plates, and the boost voltage before SAMPLE rises
-let boost_p = v(xcore.xswitch_p.boost_hi) - v(xcore.xswitch_p.boost_lo)
-let boost_n = v(xcore.xswitch_n.boost_hi) - v(xcore.xswitch_n.boost_lo)
+let boost_p = v(xcore.xswitch.boost_hi_p) - v(xcore.xswitch.boost_lo_p)
+let boost_n = v(xcore.xswitch.boost_hi_n) - v(xcore.xswitch.boost_lo_n)
 let opened_all = vector(frames)
 let held_p_all = vector(frames)
 let held_n_all = vector(frames)

@@ -45,4 +45,4 @@ The extracted core costs CPU: a convert run takes 5.7 to 7.3 minutes of analysis
 Relative tolerance of the lane transients
 -----------------------------------------
 
-The convert and test-mode decks ran gear at reltol 1e-4. At 1e-3 a convert run took 45% of the time, but it moved codes: frame 7 read 254 where 253 was due at tt_1p20V_27C, and frames 7 and 11 moved by one code at ff_1p32V_85C, although every probe stands at least 0.15 code from a code edge. At 3e-4 the sixteen codes were those of 1e-4 at all three corners, with the last residue within 3, 6 and 20 uV at tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_85C, and the test-mode runs found the same edges at 512 and 768 at every corner. The decks now run at 3e-4, which took 283 to 298 s of analysis against 458 to 468 s for 1e-4 (convert, extracted core, both sets run side by side on a loaded machine). The model's block runs stay at 1e-4, because 3e-4 saved them little and moved the model's SNDR at tt_1p20V_27C from 57.60 to 57.56 dB.
+The convert and test-mode decks ran gear at reltol 1e-4. At 1e-3 a convert run took 45% of the time, but it moved codes: frame 7 read 254 where 253 was due at tt_1p20V_27C, and frames 7 and 11 moved by one code at ff_1p32V_85C, although every probe stands at least 0.15 code from a code edge. At 3e-4 the sixteen codes were those of 1e-4 at all three corners, with the last residue within 3, 6 and 20 uV at tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_85C, in 283 to 298 s of analysis against 458 to 468 s, and the test-mode runs found the same edges at 512 and 768 at every corner. Under mismatch, though, sample 5 read 380 at its last probe where 1e-4 read 379, an error of 1.23 LSB against the line that 3e-4 hid. Runs of that sample at 2e-4, 1.5e-4 and 3e-5 all read 379. The decks therefore run at 2e-4 (convert with the offset frame, extracted core before the array's cut, runs side by side on a loaded machine). The model's block runs stay at 1e-4, because 3e-4 saved them little and moved the model's SNDR at tt_1p20V_27C from 57.60 to 57.56 dB.

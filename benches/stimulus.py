@@ -29,8 +29,8 @@ END_INPUTS = (482.0, 460.0)
 SEARCH_LSB = 0.3
 MSB_SWEEP = tuple(0.25 * step - 0.875 for step in range(8))
 SWEEP_STEP = 0.5
-# normal-mode 768 edges of the extracted core's testmode_768 runs in LSB, keyed by the corner's supply
-# The edges lie up to 1.5 LSB below their places on the gain line and 2 LSB apart from ss to ff,
+# 768 edges in LSB on the gain lines of the extracted core's convert runs, keyed by the corner's supply
+# The testmode_768 runs found them within 0.25 LSB of these. They lie 1.5 LSB apart from ss to ff,
 # so the deck centres its sweep on its own corner's edge, which it picks from vdd.
 EDGES_768 = {1.08: 248.93, 1.20: 248.10, 1.32: 247.40}
 SWEEP_768 = tuple(SWEEP_STEP * step for step in range(-2, 3))

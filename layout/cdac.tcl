@@ -34,14 +34,16 @@ set groups {8 B8 256 7 B7 128 6 B6 64 5 B5 32 4 B4 16 3 B3 8 2 B2 4 1 B1 2 0 B0 
 
 # Site pitch, dummy ring offset, reach of a column's tracks from its centre and
 # bus pitch in um
-# The ring sits 6 um out, which leaves its TopMetal1 (VSS) 4.36 um from the sheet
-# (TOP), which ends at the outer units' TopMetal1 squares. Magic gives the two
-# 162 / (d + 0.34) aF per um of facing edge: 6.9 fF here, 17.9 fF at 3.3 um,
-# where TM1.b's 1.64 um left it. The outer plates run on to skirt_space from the
-# ring's Metal5. Floors keep floor_gap between them and plane_space from the plane.
+# The ring sits 7.5 um out, which leaves its TopMetal1 (VSS) 5.86 um from the
+# sheet (TOP), which ends at the outer units' TopMetal1 squares. Magic gives the
+# two 162 / (d + 0.34) aF per um of facing edge: 5.2 fF here, 6.9 fF at 6 um and
+# 17.9 fF at 3.3 um, where TM1.b's 1.64 um left it. Keep the band's near edge well
+# inside Magic's 8 um sidewall halo, beyond which the coupling would read zero.
+# The outer plates run on to skirt_space from the ring's Metal5. Floors keep
+# floor_gap between them and plane_space from the plane.
 # A track farther out than reach would take its unit's via stack beyond the plate.
 set pitch 2.6
-set ring 6.0
+set ring 7.5
 set skirt_space 0.3
 set floor_gap 0.25
 set plane_space 0.6
@@ -380,6 +382,43 @@ dict for {row line} $sites {
         centred via3 $x $y 0.2 0.2
         centred metal3 $x $y $island_w $island_h
         centred via2 $x $y 0.2 0.2
+    }
+}
+
+# Line the floors' gaps with Metal3 on the units' own lines
+# Through a gap between two floors TOP would see the substrate. Each unit takes
+# the gaps on its right and top, where its neighbour is a unit, as one Metal3 L
+# tied up to its floor at the corner, so that coupling counts in the unit. An L
+# stops strip_space short of the next unit's L, and in row 11 left of the centre
+# it stays clear of the plane's strap.
+set strip_space 0.21
+set gap_low [expr {$pitch / 2.0 - $floor_gap / 2.0}]
+set gap_high [expr {$pitch / 2.0 + $floor_gap / 2.0}]
+set corner_low 0.85
+set corner_via 1.02
+set strap_row $centre_site
+dict for {row line} $sites {
+    dict for {column key} $line {
+        if {$key eq "."} continue
+        set right [expr {[site_key $row [expr {$column + 1}]] ne "."}]
+        set up [expr {[site_key [expr {$row + 1}] $column] ne "."}]
+        if {!$right && !$up} continue
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $pitch}]
+        if {$right} {
+            set low [expr {$y - $gap_low + $strip_space}]
+            if {$row == $strap_row && $column < $centre_site} {
+                set low [expr {$y - 0.5 + $strip_space}]
+            }
+            rect metal3 [expr {$x + $gap_low}] $low [expr {$x + $gap_high}] [expr {$y + $gap_high}]
+        }
+        if {$up} {
+            rect metal3 [expr {$x - $gap_low + $strip_space}] [expr {$y + $gap_low}] \
+                [expr {$x + $gap_high}] [expr {$y + $gap_high}]
+        }
+        rect metal3 [expr {$x + $corner_low}] [expr {$y + $corner_low}] \
+            [expr {$x + $gap_high}] [expr {$y + $gap_high}]
+        centred via3 [expr {$x + $corner_via}] [expr {$y + $corner_via}] 0.2 0.2
     }
 }
 

@@ -23,47 +23,47 @@ Rinn inn_source inn 50
 
 * input frames, written by benches/stimulus.py
 * frame, input in LSB, code at the nominal gain, probe
-*  -    22.78   535  offset
-*  0   481.97  1009  end
-*  1  -481.97    14  end
-*  2   459.64   986  end
-*  3  -459.64    37  end
-*  4   250.57   770  768 +
-*  5  -245.72   258  256 +
-*  6   245.72   765  768 -
-*  7  -250.57   253  256 -
-*  8   375.45   899  896 +
-*  9  -369.63   130  128 +
-* 10   369.63   893  896 -
-* 11  -375.45   124  128 -
-* 12   126.20   642  640 +
-* 13  -121.95   386  384 +
-* 14   121.95   637  640 -
-* 15  -126.20   381  384 -
-.param vdoffset={22.78*lsb}
-.param vd0={481.97*lsb}
-.param vd1={-481.97*lsb}
-.param vd2={459.64*lsb}
-.param vd3={-459.64*lsb}
-.param vd4={250.57*lsb}
-.param vd5={-245.72*lsb}
-.param vd6={245.72*lsb}
-.param vd7={-250.57*lsb}
-.param vd8={375.45*lsb}
-.param vd9={-369.63*lsb}
-.param vd10={369.63*lsb}
-.param vd11={-375.45*lsb}
-.param vd12={126.20*lsb}
-.param vd13={-121.95*lsb}
-.param vd14={121.95*lsb}
-.param vd15={-126.20*lsb}
+*  -    22.88   535  offset
+*  0   481.99  1007  end
+*  1  -481.99    16  end
+*  2   459.57   984  end
+*  3  -459.57    39  end
+*  4   251.68   770  768 +
+*  5  -246.81   258  256 +
+*  6   246.81   765  768 -
+*  7  -251.68   253  256 -
+*  8   377.09   899  896 +
+*  9  -371.25   130  128 +
+* 10   371.25   893  896 -
+* 11  -377.09   124  128 -
+* 12   126.76   642  640 +
+* 13  -122.19   386  384 +
+* 14   122.19   637  640 -
+* 15  -126.76   381  384 -
+.param vdoffset={22.88*lsb}
+.param vd0={481.99*lsb}
+.param vd1={-481.99*lsb}
+.param vd2={459.57*lsb}
+.param vd3={-459.57*lsb}
+.param vd4={251.68*lsb}
+.param vd5={-246.81*lsb}
+.param vd6={246.81*lsb}
+.param vd7={-251.68*lsb}
+.param vd8={377.09*lsb}
+.param vd9={-371.25*lsb}
+.param vd10={371.25*lsb}
+.param vd11={-377.09*lsb}
+.param vd12={126.76*lsb}
+.param vd13={-122.19*lsb}
+.param vd14={122.19*lsb}
+.param vd15={-126.76*lsb}
 .param tlast={t0+204*tclk}
 .param tstop={tlast+tclk}
 VINP inp_level 0 PWL(0 {vcm+vdoffset/2} {t0+12.25*tclk} {vcm+vdoffset/2} {t0+12.25*tclk+100p} {vcm+vd0/2} {t0+18*tclk} {vcm+vd0/2} {t0+18*tclk+100p} {vcm+vd1/2} {t0+30*tclk} {vcm+vd1/2} {t0+30*tclk+100p} {vcm+vd2/2} {t0+42*tclk} {vcm+vd2/2} {t0+42*tclk+100p} {vcm+vd3/2} {t0+54*tclk} {vcm+vd3/2} {t0+54*tclk+100p} {vcm+vd4/2} {t0+66*tclk} {vcm+vd4/2} {t0+66*tclk+100p} {vcm+vd5/2} {t0+78*tclk} {vcm+vd5/2} {t0+78*tclk+100p} {vcm+vd6/2} {t0+90*tclk} {vcm+vd6/2} {t0+90*tclk+100p} {vcm+vd7/2} {t0+102*tclk} {vcm+vd7/2} {t0+102*tclk+100p} {vcm+vd8/2} {t0+114*tclk} {vcm+vd8/2} {t0+114*tclk+100p} {vcm+vd9/2} {t0+126*tclk} {vcm+vd9/2} {t0+126*tclk+100p} {vcm+vd10/2} {t0+138*tclk} {vcm+vd10/2} {t0+138*tclk+100p} {vcm+vd11/2} {t0+150*tclk} {vcm+vd11/2} {t0+150*tclk+100p} {vcm+vd12/2} {t0+162*tclk} {vcm+vd12/2} {t0+162*tclk+100p} {vcm+vd13/2} {t0+174*tclk} {vcm+vd13/2} {t0+174*tclk+100p} {vcm+vd14/2} {t0+186*tclk} {vcm+vd14/2} {t0+186*tclk+100p} {vcm+vd15/2})
 VINN inn_level 0 PWL(0 {vcm-vdoffset/2} {t0+12.25*tclk} {vcm-vdoffset/2} {t0+12.25*tclk+100p} {vcm-vd0/2} {t0+18*tclk} {vcm-vd0/2} {t0+18*tclk+100p} {vcm-vd1/2} {t0+30*tclk} {vcm-vd1/2} {t0+30*tclk+100p} {vcm-vd2/2} {t0+42*tclk} {vcm-vd2/2} {t0+42*tclk+100p} {vcm-vd3/2} {t0+54*tclk} {vcm-vd3/2} {t0+54*tclk+100p} {vcm-vd4/2} {t0+66*tclk} {vcm-vd4/2} {t0+66*tclk+100p} {vcm-vd5/2} {t0+78*tclk} {vcm-vd5/2} {t0+78*tclk+100p} {vcm-vd6/2} {t0+90*tclk} {vcm-vd6/2} {t0+90*tclk+100p} {vcm-vd7/2} {t0+102*tclk} {vcm-vd7/2} {t0+102*tclk+100p} {vcm-vd8/2} {t0+114*tclk} {vcm-vd8/2} {t0+114*tclk+100p} {vcm-vd9/2} {t0+126*tclk} {vcm-vd9/2} {t0+126*tclk+100p} {vcm-vd10/2} {t0+138*tclk} {vcm-vd10/2} {t0+138*tclk+100p} {vcm-vd11/2} {t0+150*tclk} {vcm-vd11/2} {t0+150*tclk+100p} {vcm-vd12/2} {t0+162*tclk} {vcm-vd12/2} {t0+162*tclk+100p} {vcm-vd13/2} {t0+174*tclk} {vcm-vd13/2} {t0+174*tclk+100p} {vcm-vd14/2} {t0+186*tclk} {vcm-vd14/2} {t0+186*tclk+100p} {vcm-vd15/2})
 Einp inp_source inp_level shift 0 0.5
 Einn inn_source inn_level shift 0 -0.5
-Bshift_estimate shift_estimate 0 V={lsb/1.0316}*(534.99985-(512*v(data9)+256*v(data8)+128*v(data7)+64*v(data6)+32*v(data5)+16*v(data4)+8*v(data3)+4*v(data2)+2*v(data1)+1*v(data0))/{vdd})
+Bshift_estimate shift_estimate 0 V={lsb/1.0271}*(535.00005-(512*v(data9)+256*v(data8)+128*v(data7)+64*v(data6)+32*v(data5)+16*v(data4)+8*v(data3)+4*v(data2)+2*v(data1)+1*v(data0))/{vdd})
 Sshift shift_estimate shift shift_gate 0 shift_switch
 .model shift_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 Cshift shift 0 1p

@@ -17,8 +17,8 @@ END = "* end of input frames"
 # fitted codes per LSB of the convert runs of the extracted core: ss at 200 MHz, ss, tt, ff
 # The nominal gain lies midway between the extremes, so that the probes straddle their
 # transitions by the same margin at both.
-GAINS = (1.0286, 1.0286, 1.0317, 1.0347)
-NOMINAL_GAIN = 1.0316
+GAINS = (1.0243, 1.0243, 1.0276, 1.0299)
+NOMINAL_GAIN = 1.0271
 TRANSITIONS = (768, 256, 896, 128, 640, 384)
 PROBE_CODES = 2.5
 # The outer transitions lie 384 LSB from the centre, where the spread of gains between the
@@ -32,7 +32,7 @@ SWEEP_STEP = 0.5
 # 768 edges in LSB on the gain lines of the extracted core's convert runs, keyed by the corner's supply
 # The testmode_768 runs found them within 0.25 LSB of these. They lie 1.5 LSB apart from ss to ff,
 # so the deck centres its sweep on its own corner's edge, which it picks from vdd.
-EDGES_768 = {1.08: 248.93, 1.20: 248.10, 1.32: 247.40}
+EDGES_768 = {1.08: 249.93, 1.20: 249.18, 1.32: 248.56}
 SWEEP_768 = tuple(SWEEP_STEP * step for step in range(-2, 3))
 NOMINAL_SUPPLY = 1.20
 

@@ -27,7 +27,7 @@ VTMC tmc 0 0
 
 * input frames, written by benches/stimulus.py
 * frame, mode, TM_CODE, input in LSB about the corner's own edge
-.param edge768={vdd<1.14 ? 248.930 : (vdd<1.26 ? 248.100 : (247.400))}
+.param edge768={vdd<1.14 ? 249.930 : (vdd<1.26 ? 249.180 : (248.560))}
 *  0 normal    0  -1.00
 *  1 normal    0  -0.50
 *  2 normal    0  +0.00

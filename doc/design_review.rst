@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. Each finding below names the failing case, its severity, the fix taken into the design, and the bench, row or run that covers it. R10 and R11 came from a second reading of the plan and were confirmed against the first transistor circuit. R12 to R20 came from a reading of the first transistor circuit, its benches and its CI run. R21 to R27 came from a reading of the landed model, flow and drawn comparator, and of the plan for the drawn core.
+The plan was reviewed before design work by working concrete cases through it by hand. Each finding below names the failing case, its severity, the fix taken into the design, and the bench, row or run that covers it. R10 and R11 came from a second reading of the plan and were confirmed against the first transistor circuit. R12 to R20 came from a reading of the first transistor circuit, its benches and its CI run. R21 to R27 came from a reading of the landed model, flow and drawn comparator, and of the plan for the drawn core. R28 to R36 came from a reading of the drawn core's CI run and of the plan for its sampling node.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,48 @@ The plan was reviewed before design work by working concrete cases through it by
      - a landing refused on a smaller machine
      - The CPU table is rebuilt from measured runs, every configuration counted. The testmode bench is split into one deck for each edge. The lane's sampler record is 16 frames and the switch's own configuration runs a 12-frame deck. The convert and testmode transients take an 80 ps largest step and the digital cells' trtol at 12, after a convert run at ss_1p08V_m20C gave the same sixteen codes as the 40 ps run and residues within 9.6 uV, and the 40 ps run at tt_1p20V_27C had given the same codes as the 20 ps run. The power run keeps 40 ps. The plate driver's last stage is drawn with one finger each, so its extracted unit holds four devices.
      - The CPU table in the datasheet, and one ``make test`` pinned to two cores with its wall time recorded: 112 minutes and about 200 CPU minutes, so the budget of 180 CPU minutes is not met yet.
+   * - R28
+     - The open switch carried 0.22 to 0.27% of its input's move onto the held plate through MS's interleaved stripes, so the convert codes beside 128 and 896 erred by 1.8 LSB at ff_1p32V_85C and model_agreement missed there.
+     - a binding row at its limit, an error that grows with input frequency
+     - bootstrap holds both switches, mirrored, and each has a Metal1 replica of its input stripes fed from the other input, crossed inside the cell. MS is halved.
+     - The feedthrough row of the switch pair's own configuration, at most 0.03% at every corner, and its planted fault, a replica cut to half its length, which LVS passes and the row catches. dc_linearity and model_agreement at ff_1p32V_85C.
+   * - R29
+     - The top plates carried about 54 fF to fixed nets, a fitted gain of 1.040 to 1.049, so codes clipped before full scale and a replica had no room.
+     - the input clips, and the fix of R28 does not fit
+     - The array's dummy ring is moved out, the outer plates are skirted past the sheet's edge, each unit sits on a Metal4 floor of its own line with Metal3 under the floors' gaps, which takes the array's own TOP to VSS from 33.6 to 9.1 fF.
+     - fitted_gain, a row of the project's own at most 1.031 on every convert run, and cdac_top_vss at most 18 fF with its split into ring, plane and substrate (cdac_split).
+   * - R30
+     - Under mismatch the samples' offsets moved the transitions past the convert probes, so four of five samples were refused and dc_linearity_mismatch had no figure.
+     - a binding row with no figure
+     - The convert deck converts an offset frame first and moves the judged frames' inputs by the shift that its code asks for, in the same transient.
+     - dc_linearity_mismatch measured in all five samples, and the known-answer tests with offsets of four LSB either way.
+   * - R31
+     - The drawn core's run took about 200 CPU minutes and 112 minutes pinned to two cores.
+     - a landing refused on a smaller machine
+     - The 768 sweep is centred on each corner's own edge, the lane's sampler runs the 12-frame deck, and the lane transients run at reltol 2e-4.
+     - The CPU table in the datasheet, built from the per-configuration times that ``make test`` prints, and the two-core run recorded there.
+   * - R32
+     - With the switches above their own arrays the other input's route to a replica crossed the array and the comparator outside every check.
+     - the cancellation seen perfect in CI while the lane brings the error back
+     - Both switches and both replicas are one drawn cell with the crossing inside it, and the model's feedthrough run goes through adc_core.
+     - The feedthrough row on the extracted pair and the own and cross shares that the model bench prints at every corner.
+   * - R33
+     - The model's fit refused a negative feedthrough share, which a matched replica gives.
+     - locked rows fail once R28 is built
+     - The feedthrough run steps each input alone, and the model keeps each plate's own and cross share with their signs, each accepted within 5% either way.
+     - The model's tests with negative and cancelling shares, and the refusal beyond 5% either way.
+   * - R34
+     - The gain budget binds at ff_1p32V_85C, where the array is smallest, and the replica alone would take the gain beyond the convert measurement's 5% window.
+     - the gain row and function fail at ff
+     - The array's cuts landed before the pair. The replica cancels the feedthrough, which had pulled the fitted slope down by about 0.005, so the pair raised the measured gain although it halved MS.
+     - fitted_gain at every corner, with the item table in the datasheet.
+   * - R35
+     - Probes wide enough to straddle under mismatch would hide decision errors smaller than their distance.
+     - dc_linearity_mismatch blind in another way
+     - The probes keep their 2.5 and 3 codes and are moved with each sample's own offset, estimated from the offset frame's code to half a code.
+     - The post script recomputes the shift and fails on a difference over 0.01 LSB, and every convert run prints the offset frame's code and shift.
+   * - R36
+     - The cuts named for CPU did not reach 150 CPU minutes without loosening the simulator.
+     - a target that invites cuts in coverage
+     - reltol 1e-3 moved codes and 3e-4 moved a code of a mismatch sample, so the lane transients run at 2e-4, where that sample read as at 1e-4 and 3e-5. The corners had kept every code of 1e-4 already at 3e-4. No row, corner, sample or frame is dropped.
+     - The CPU table and the tolerance runs in the lane notes.

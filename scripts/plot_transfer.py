@@ -39,7 +39,7 @@ def main():
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("differential input (LSB)")
     lower.grid(alpha=0.3)
-    axis.set_title("convert bench, tt_1p20V_27C, schematic", fontsize=9)
+    axis.set_title("convert bench, tt_1p20V_27C, extracted core", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -116,7 +116,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The model's array steps were measured with the comparator held in reset, so its tail floated and the 256 group's coupling to the other plate read 1.63 mV on one side and 0.64 mV on the other, which left model_agreement at its limit.
      - a binding row with no margin
      - The array run clocks the comparator as in the lane, with EN high for the ten decisions, walks each side in a run of its own from the same start, and reads both plates just before each decision. The agreement bench sweeps the model 8 LSB about every input and prints the distance to the transistors' code (residue_lsb).
-     - cross8_p_mv and cross8_n_mv, printed by the model and agreement benches at every corner (1.125 and 1.126 mV at tt_1p20V_27C), and residue_lsb beside model_agreement. With the drawn switch the model also takes the input's feedthrough onto the held plates. model_agreement is met at tt_1p20V_27C and ss_1p08V_m20C and open at ff_1p32V_85C (3 LSB, residue 0.19 LSB).
+     - cross8_p_mv and cross8_n_mv, printed by the model and agreement benches at every corner (1.180 and 1.181 mV at tt_1p20V_27C in the final run), and residue_lsb beside model_agreement. With the drawn switch the model also takes the input's feedthrough onto the held plates. model_agreement was open at ff_1p32V_85C (3 LSB, residue 0.19 LSB) until the switch pair's replicas (R28), and now reads 1 LSB at every corner with residues of 0.06 to 0.25 LSB.
    * - R22
      - The controller's comparator input is timed with a 1.3 ns comparator and a 0.4 ns delay cell, while the row allows 1.8 ns and the delay cell is slower at the slow corner, and only 150 MHz is timed.
      - a path constrained on a figure the design does not meet
@@ -146,7 +146,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The landed CI run used 189 CPU minutes, and the drawn leaves' configurations and checks would add more, against 120 minutes on a 2-core machine.
      - a landing refused on a smaller machine
      - The CPU table is rebuilt from measured runs, every configuration counted. The testmode bench is split into one deck for each edge. The lane's sampler record is 16 frames and the switch's own configuration runs a 12-frame deck. The convert and testmode transients take an 80 ps largest step and the digital cells' trtol at 12, after a convert run at ss_1p08V_m20C gave the same sixteen codes as the 40 ps run and residues within 9.6 uV, and the 40 ps run at tt_1p20V_27C had given the same codes as the 20 ps run. The power run keeps 40 ps. The plate driver's last stage is drawn with one finger each, so its extracted unit holds four devices.
-     - The CPU table in the datasheet, and one ``make test`` pinned to two cores with its wall time recorded: 112 minutes and about 200 CPU minutes, so the budget of 180 CPU minutes is not met yet.
+     - The CPU table in the datasheet, and one ``make test`` pinned to two cores with its wall time recorded: 112 minutes and about 200 CPU minutes with the drawn core first landed. After the levers of R31 and R36 the configurations' runs used 146.9 CPU minutes and a run pinned to two cores took 81 minutes.
    * - R28
      - The open switch carried 0.22 to 0.27% of its input's move onto the held plate through MS's interleaved stripes, so the convert codes beside 128 and 896 erred by 1.8 LSB at ff_1p32V_85C and model_agreement missed there.
      - a binding row at its limit, an error that grows with input frequency
@@ -166,7 +166,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The drawn core's run took about 200 CPU minutes and 112 minutes pinned to two cores.
      - a landing refused on a smaller machine
      - The 768 sweep is centred on each corner's own edge, the lane's sampler runs the 12-frame deck, and the lane transients run at reltol 2e-4.
-     - The CPU table in the datasheet, built from the per-configuration times that ``make test`` prints, and the two-core run recorded there.
+     - The CPU table in the datasheet, built from the per-configuration times that ``make test`` prints (146.9 CPU minutes), and the two-core run recorded there (81 minutes).
    * - R32
      - With the switches above their own arrays the other input's route to a replica crossed the array and the comparator outside every check.
      - the cancellation seen perfect in CI while the lane brings the error back

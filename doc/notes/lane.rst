@@ -46,3 +46,12 @@ Relative tolerance of the lane transients
 -----------------------------------------
 
 The convert and test-mode decks ran gear at reltol 1e-4. At 1e-3 a convert run took 45% of the time, but it moved codes: frame 7 read 254 where 253 was due at tt_1p20V_27C, and frames 7 and 11 moved by one code at ff_1p32V_85C, although every probe stands at least 0.15 code from a code edge. At 3e-4 the sixteen codes were those of 1e-4 at all three corners, with the last residue within 3, 6 and 20 uV at tt_1p20V_27C, ss_1p08V_m20C and ff_1p32V_85C, in 283 to 298 s of analysis against 458 to 468 s, and the test-mode runs found the same edges at 512 and 768 at every corner. Under mismatch, though, sample 5 read 380 at its last probe where 1e-4 read 379, an error of 1.23 LSB against the line that 3e-4 hid. Runs of that sample at 2e-4, 1.5e-4 and 3e-5 all read 379. The decks therefore run at 2e-4 (convert with the offset frame, extracted core before the array's cut, runs side by side on a loaded machine). The model's block runs stay at 1e-4, because 3e-4 saved them little and moved the model's SNDR at tt_1p20V_27C from 57.60 to 57.56 dB.
+
+The sampling node
+-----------------
+
+The switch pair and the array's two cuts changed the lane together. The array's own TOP to VSS came down from 33.6 to 9.1 fF, and the pair's replicas cancel the input feedthrough to 0.0030 to 0.0035% of a differential move (the array and switch notes). With the first cut and the single switch the fitted gain read 1.025 to 1.030. The pair then raised it to 1.028 to 1.035 although it halved MS, because the feedthrough had been pulling the fitted slope down: the convert deck moves the input at cycle 6 to a level of the other sign, so every code had lost about 0.2% of its input. The second cut brought the gain to 1.0256 at ss_1p08V_m20C, 1.0278 at tt_1p20V_27C and 1.0304 at ff_1p32V_85C, within the 1.031 of fitted_gain by 0.0006 at ff. The largest code error at ff_1p32V_85C fell from 1.81 to 0.59 LSB, and model_agreement reads one code at every corner (convert and agreement, extracted core).
+
+The low top plate now dips to 0.042 to 0.069 V during the 256-unit raise at a full-scale input, below the 0.08 to 0.09 V of the single switch, since less parasitic holds the plate. The dip forward-biases nothing and stays open as before.
+
+The convert probes and the 768 sweeps are placed from the gains of the lane with the pair and the cut arrays. A first placement from the gains before the pair missed its transitions at every corner, and the first 768 sweep, centred on the old edges moved by the gain alone, found no edge. The old edges had sat about 1.2 LSB off the gain line only because the feedthrough had pulled the convert runs' slope down, by about 1.3 LSB at 256 LSB from the centre, while the test-mode frames barely move their input. The sweeps are now centred on the edges of the gain lines, which the runs found within 0.25 LSB.

@@ -327,11 +327,14 @@ Drawn results
 
 ``signoff/bootstrap.toml`` checks the drawn pair alone. It passes the kit's
 DRC and LVS and simulates the extracted pair in ``benches/sampler_short.sp``,
-a shorter copy of the lane's sampler bench. It has the same arrays, the
+which the lane's sampler bench now runs as well. It has the same arrays, the
 schematic comparator on the top plates and the same frame timing, with 12
 frames of an input at 5/12 of the sample rate. Harmonics 2 to 5 fall into bins
 2, 3, 4 and 1. The on-resistance monitor is left out, so no on-resistance is
-printed. The stress figure covers every device of both switches. The extracted
+printed. With MS halved, the architecture's 100 ohm at the slow corner has not
+been checked again. The single switch reached 88 to 94 ohm there, so the
+halved one is likely above it, while sampler_sfdr still reads 85 dBc at
+ss_1p08V_m20C. The stress figure covers every device of both switches. The extracted
 netlist numbers its devices, so the log names the worst one by its extracted
 name (at every corner a finger of MS, gate to top plate, while the switch is
 boosted).

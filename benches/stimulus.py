@@ -158,11 +158,17 @@ def sweeps(edge):
     return [(0, count, "normal", edge), (count, count, "test", edge)]
 
 
-def pwl(name, nodes, levels):
-    """PWL source holding levels[k] from frame k's mid-point on, with 100 ps steps."""
+def pwl(name, nodes, levels, changes=None):
+    """PWL source stepping to levels[k] at changes[k - 1] cycles after t0, with 100 ps steps.
+
+    By default level k holds from frame k's mid-point on.
+    """
+    if changes is None:
+        changes = [FRAME_CYCLES * frame - 6 for frame in range(1, len(levels))]
+    if len(changes) != len(levels) - 1:
+        raise ValueError(f"{len(levels)} levels need {len(levels) - 1} changes, not {len(changes)}")
     points = [f"0 {levels[0]}"]
-    for frame in range(1, len(levels)):
-        change = 12 * frame - 6
+    for frame, change in enumerate(changes, start=1):
         points.append(f"{{t0+{change}*tclk}} {levels[frame - 1]} {{t0+{change}*tclk+100p}} {levels[frame]}")
     return f"{name} {nodes} PWL({' '.join(points)})"
 
@@ -182,16 +188,11 @@ def convert_sources(count):
     holds the offset frame's code, both before SAMPLE rises.
     """
     first = FRAME_CYCLES
+    changes = [first + FIRST_STEP_CYCLES] + [first + FRAME_CYCLES * frame - 6 for frame in range(1, count)]
     sides = []
     for name, sign in (("inp", "+"), ("inn", "-")):
-        points = [f"0 {{vcm{sign}vdoffset/2}}",
-                  f"{{t0+{first + FIRST_STEP_CYCLES}*tclk}} {{vcm{sign}vdoffset/2}}",
-                  f"{{t0+{first + FIRST_STEP_CYCLES}*tclk+100p}} {{vcm{sign}vd0/2}}"]
-        for frame in range(1, count):
-            change = first + FRAME_CYCLES * frame - 6
-            points.append(f"{{t0+{change}*tclk}} {{vcm{sign}vd{frame - 1}/2}} "
-                          f"{{t0+{change}*tclk+100p}} {{vcm{sign}vd{frame}/2}}")
-        sides.append(f"V{name.upper()} {name}_level 0 PWL({' '.join(points)})")
+        levels = [f"{{vcm{sign}vdoffset/2}}"] + [f"{{vcm{sign}vd{frame}/2}}" for frame in range(count)]
+        sides.append(pwl(f"V{name.upper()}", f"{name}_level 0", levels, changes))
     opening = f"t0+{first + SHIFT_CYCLES}*tclk"
     return sides + [
         "Einp inp_source inp_level shift 0 0.5",

@@ -113,3 +113,13 @@ def test_inputs_keep_clear_of_code_edges_at_every_gain():
     assert stimulus.edge_distance(on_edge) < 0.01
     assert stimulus.edge_distance(moved) > 0.1
     assert abs(moved - on_edge) <= stimulus.SEARCH_LSB + 0.005
+
+
+def test_a_pwl_source_needs_one_change_between_each_pair_of_levels():
+    source = stimulus.pwl("VX", "x 0", ["1", "2", "3"], [6, 18.25])
+    print(source)
+    assert source == "VX x 0 PWL(0 1 {t0+6*tclk} 1 {t0+6*tclk+100p} 2 {t0+18.25*tclk} 2 {t0+18.25*tclk+100p} 3)"
+    assert stimulus.pwl("VX", "x 0", ["1", "2"]) == "VX x 0 PWL(0 1 {t0+6*tclk} 1 {t0+6*tclk+100p} 2)"
+    with pytest.raises(ValueError):
+        stimulus.pwl("VX", "x 0", ["1", "2", "3"], [6])
+

@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 
 from guibisar.measure import MeasurementError
+from guibisar.model_params import FEEDTHROUGH_LIMIT
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = ["model/model_params.sv", "model/sampler.sv", "model/cdac.sv", "model/comparator.sv",
@@ -14,8 +15,6 @@ SOURCES = ["model/model_params.sv", "model/sampler.sv", "model/cdac.sv", "model/
 SIDES = ("p", "n")
 DECISIONS = 10
 GROUPS = 9
-# largest share of an input's move on a held plate, either sign, as the parameter fit accepts
-FEEDTHROUGH_LIMIT = 0.05
 
 
 def _number(value, key):

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from guibisar import measure  # noqa: E402
 from guibisar.waves import read_table  # noqa: E402
 
-SIGNAL_BIN = 7
-FRAMES = 16
+SIGNAL_BIN = 5
+FRAMES = 12
 SWITCHES = ("Xsw",)
 HARMONICS = 5
 

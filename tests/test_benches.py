@@ -166,7 +166,7 @@ def figure(output, name):
 @pytest.mark.parametrize("frames, signal_bin, spur_dbc", [(64, 31, 60.0), (12, 5, 72.0), (16, 7, 70.0)])
 def test_sampler_post_measures_a_known_spur_on_each_record(tmp_path, frames, signal_bin, spur_dbc):
     sampler_run(tmp_path, frames, signal_bin, spur_dbc)
-    arguments = [] if frames == 16 else ["--frames", str(frames), "--signal-bin", str(signal_bin)]
+    arguments = [] if frames == 12 else ["--frames", str(frames), "--signal-bin", str(signal_bin)]
     result = run_post("sampler_post.py", tmp_path, *arguments)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
@@ -187,7 +187,7 @@ def test_sampler_post_counts_the_stress_of_the_listed_switches_only(tmp_path):
 
 
 def test_sampler_post_fails_on_a_record_of_another_length(tmp_path):
-    sampler_run(tmp_path, 12, 5, 70.0)
+    sampler_run(tmp_path, 16, 7, 70.0)
     assert run_post("sampler_post.py", tmp_path).returncode != 0
     assert run_post("sampler_post.py", tmp_path, "--frames", "32", "--signal-bin", "15").returncode != 0
 

@@ -91,5 +91,11 @@ Feedthrough left out
 Feedthrough as one unsigned share
   The feedthrough run stepped both inputs at once and the fit refused a share below zero. A replica of the switch's coupling fed from the other input, which cancels the differential part, leaves a share near zero of either sign and doubles the common-mode part, so that fit would have stopped the model bench. Each input is now stepped alone, the plate's share of its own input and of the other input are kept apart, and each is accepted within 5% either way, with tests on negative shares.
 
+Old switch names in the sampler fit
+  With the switch pair in adc_core, the model bench at ss_1p08V_m20C stopped in its sampler fit: the deck still read the boost nodes of the two single switches (xswitch_p.boost_hi and its like), which no longer exist, so a measure failed. The deck now reads boost_hi_p, boost_lo_p, boost_hi_n and boost_lo_n of the one cell.
+
+A parameter file without the cross share
+  A CI run pinned to two cores failed in the logic bench and its fault, because the logic bench's own parameter file, tests/cases/logic.params, had no cross feedthrough, and the model stops on a missing parameter. The file now gives both sides a cross share of zero, as it does the own share.
+
 Icarus
   Icarus has no associative arrays and takes no inout arguments to functions, and ``table`` and ``cross`` are keywords. The parameters are kept in two plain arrays with a linear search, and each module draws its own normal deviates with ``$dist_normal``.

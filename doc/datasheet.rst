@@ -231,7 +231,7 @@ The leaves of one lane take 34,880 um2, nearly half of it the reference decoupli
 CPU time of the benches
 -----------------------
 
-``make test`` times each configuration's sign-off run, child processes included, and prints a table of the ngspice runs' analysis times (scripts/cpu_table.py). The table below is from the final CI run, from a clean clone with an empty HOME on six cores of an eight-core machine, which took 31 minutes of wall time. A run of ``.ci/run`` pinned to two cores (taskset) took 81 minutes, on the revision just before it, where the logic bench stopped at its start on a parameter file that lacked the model's cross feedthrough. That costs under two minutes, so the two-core run stays within 90 minutes.
+``make test`` times each configuration's sign-off run, child processes included, and prints a table of the ngspice runs' analysis times (scripts/cpu_table.py). The table below is from a CI run from a clean clone with an empty HOME on six cores of an eight-core machine, which took 31 minutes of wall time. The final CI run, on the same decks after a review that changed no deck, took 34 minutes, 162.9 CPU minutes in the configurations' runs against 146.9 here, and 135.4 minutes of ngspice analysis against 122.6, so the same runs' CPU time moves by about 10% between runs on this machine. A run of ``.ci/run`` pinned to two cores (taskset) took 81 minutes, on the revision just before it, where the logic bench stopped at its start on a parameter file that lacked the model's cross feedthrough. That costs under two minutes, so the two-core run stays within 90 minutes.
 
 ============= ============================= ==== ============== ========= ============
 Configuration Bench                         Runs A run, largest All runs  Before

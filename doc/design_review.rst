@@ -146,7 +146,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The landed CI run used 189 CPU minutes, and the drawn leaves' configurations and checks would add more, against 120 minutes on a 2-core machine.
      - a landing refused on a smaller machine
      - The CPU table is rebuilt from measured runs, every configuration counted. The testmode bench is split into one deck for each edge. The lane's sampler record is 16 frames and the switch's own configuration runs a 12-frame deck. The convert and testmode transients take an 80 ps largest step and the digital cells' trtol at 12, after a convert run at ss_1p08V_m20C gave the same sixteen codes as the 40 ps run and residues within 9.6 uV, and the 40 ps run at tt_1p20V_27C had given the same codes as the 20 ps run. The power run keeps 40 ps. The plate driver's last stage is drawn with one finger each, so its extracted unit holds four devices.
-     - The CPU table in the datasheet, and one ``make test`` pinned to two cores with its wall time recorded: 112 minutes and about 200 CPU minutes with the drawn core first landed. After the levers of R31 and R36 the configurations' runs used 146.9 CPU minutes and a run pinned to two cores took 81 minutes.
+     - The CPU table in the datasheet, and one ``make test`` pinned to two cores with its wall time recorded: 112 minutes and about 200 CPU minutes with the drawn core first landed. After the levers of R31 and R36 the configurations' runs used 146.9 and 162.9 CPU minutes in two runs of the same decks, and a run pinned to two cores took 81 minutes.
    * - R28
      - The open switch carried 0.22 to 0.27% of its input's move onto the held plate through MS's interleaved stripes, so the convert codes beside 128 and 896 erred by 1.8 LSB at ff_1p32V_85C and model_agreement missed there.
      - a binding row at its limit, an error that grows with input frequency
@@ -166,7 +166,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - The drawn core's run took about 200 CPU minutes and 112 minutes pinned to two cores.
      - a landing refused on a smaller machine
      - The 768 sweep is centred on each corner's own edge, the lane's sampler runs the 12-frame deck, and the lane transients run at reltol 2e-4.
-     - The CPU table in the datasheet, built from the per-configuration times that ``make test`` prints (146.9 CPU minutes), and the two-core run recorded there (81 minutes).
+     - The CPU table in the datasheet, built from the per-configuration times that ``make test`` prints (146.9 and 162.9 CPU minutes in two runs of the same decks, so 150 is not held reliably), and the two-core run recorded there (81 minutes, within the 90 allowed when 150 is not reached).
    * - R32
      - With the switches above their own arrays the other input's route to a replica crossed the array and the comparator outside every check.
      - the cancellation seen perfect in CI while the lane brings the error back

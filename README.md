@@ -65,7 +65,7 @@ The drawn leaves each end in SIGNOFF PASS in their own configurations (comparato
 
 The lane's configuration ends in SIGNOFF PASS, and `signoff/pending` is empty. Its three planted faults (a pair width typed a tenth, test-mode plates swapped, two array lines swapped) each fail their row.
 
-The final CI run, from a clean clone with an empty HOME on six cores of an eight-core machine, took 31 minutes of wall time, and the sign-off runs of the six configurations used 146.9 CPU minutes, with about one more for the build and the tests. A run of `.ci/run` pinned to two cores took 81 minutes of wall time and 150.1 CPU minutes, on the revision before the logic bench's parameter file took the model's cross feedthrough, where the logic bench stopped at its start. The datasheet's CPU table gives every bench.
+The final CI run, from a clean clone with an empty HOME on six cores of an eight-core machine, took 34 minutes of wall time, and the sign-off runs of the six configurations used 162.9 CPU minutes. The run before it, on the same decks, had taken 31 minutes and 146.9 CPU minutes, so the CPU time of the same runs moves by about 10% between runs on this machine, and the 150 CPU minutes planned are met in one of the two. A run of `.ci/run` pinned to two cores took 81 minutes of wall time and 150.1 CPU minutes, on the revision before the logic bench's parameter file took the model's cross feedthrough, where the logic bench stopped at its start. The datasheet's CPU table gives every bench.
 
 ![Transfer curve](doc/transfer.png)
 

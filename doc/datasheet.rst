@@ -1,7 +1,7 @@
 guibisar datasheet
 ==================
 
-guibisar converts a differential input of 1.8 V peak to peak around 0.55 V into a 10-bit offset-binary code at 12.5 MS/s from a 150 MHz bit clock. The input is sampled on the top plates of two 512-unit cap_cmim arrays by a pair of bootstrapped NMOS switches, each with a replica of its input coupling fed from the other input, so the open switches carry almost none of the input's later moves onto the held plates. The MSB is decided on the sampled charge, the next step raises the lower side's 256-unit group, and every later step lowers the higher side's next group, so the comparator's common mode returns to the sampled value for the final bits.
+guibisar converts a differential input around 0.55 V into a 10-bit offset-binary code at 12.5 MS/s from a 150 MHz bit clock. Its nominal full scale is 1.8 V peak to peak, and the codes clip beyond about plus and minus 0.873 to 0.878 V, depending on the corner (convert bench, extracted core). The input is sampled on the top plates of two 512-unit cap_cmim arrays by a pair of bootstrapped NMOS switches, each with a replica of its input coupling fed from the other input, so the open switches carry almost none of the input's later moves onto the held plates. The MSB is decided on the sampled charge, the next step raises the lower side's 256-unit group, and every later step lowers the higher side's next group, so the comparator's common mode returns to the sampled value for the final bits.
 
 Every figure on this page is from the final CI run of this revision (``signoff run`` on signoff/guibisar.toml and on each leaf's configuration), unless it names another run. Every leaf of adc_core is drawn in Magic and simulated extracted (capacitance only): the comparator with its clock buffer, the bootstrapped switch pair, the array, the plate driver unit and the reference decoupling. The wiring between the leaves is an estimated load in the hand-written adc_core, the kit's standard cells are simulated from their SPICE netlists, and the controller of the whole-lane benches is its RTL co-simulated, except in the power bench, which runs it synthesized at transistor level. "Extracted core" on this page means all of this. The spectrum, the code density and the controller's bench use the real-number model, whose parameters come from block runs on the extracted core at the same corner (the model notes).
 
@@ -21,19 +21,19 @@ Q                   out       held comparator decision, 1 when VINP's plate is h
 VDD, VSS            supply    1.08 to 1.32 V
 =================== ========= ====================================================
 
-The controller sar_ctrl adds clk, rst_n (synchronous, active low), tm, tm_code[9:0], data[9:0], valid and bit. Code c covers differential inputs from (c - 512) to (c - 511) LSB, so the 511/512 edge lies at 0 V.
+The controller sar_ctrl adds clk, rst_n (synchronous, active low), tm, tm_code[9:0], data[9:0], valid and bit. Code c covers differential inputs from (c - 512) to (c - 511) LSB divided by the fitted gain, so the 511/512 edge lies at 0 V.
 
 Operating conditions
 --------------------
 
-================================ ==================================
+================================ ==============================================================================================================
 Supply                           1.08 to 1.32 V, sg13_lv devices
 Temperature                      -20 to 85 C
 Reference                        0.9 V, fed through 5 ohm in the benches
-Input                            0.55 V common mode, 1.8 V peak to peak differential
+Input                            0.55 V common mode, 1.8 V peak to peak differential nominal, codes clip beyond plus and minus 0.873 to 0.878 V
 Clock                            150 MHz, twelve cycles a conversion
-LSB                              1.76 mV
-================================ ==================================
+LSB                              1.76 mV nominal, a code is about 1.71 mV wide at the fitted gain
+================================ ==============================================================================================================
 
 Performance at each corner
 --------------------------

@@ -192,3 +192,8 @@ The plan was reviewed before design work by working concrete cases through it by
      - a target that invites cuts in coverage
      - reltol 1e-3 moved codes and 3e-4 moved a code of a mismatch sample, so the lane transients run at 2e-4, where that sample read as at 1e-4 and 3e-5. The corners had kept every code of 1e-4 already at 3e-4. No row, corner, sample or frame is dropped.
      - The CPU table and the tolerance runs in the lane notes.
+   * - R37
+     - The documents gave 1.8 V peak to peak and 1.76 mV codes, though codes clip beyond 0.873 to 0.878 V.
+     - a reader misled
+     - Both are called nominal, beside the clipping input and 1.71 mV code.
+     - fitted_gain, convert bench.

@@ -2,7 +2,7 @@
 
 guibisar is a 10-bit, 12.5 MS/s SAR ADC lane in IHP SG13G2, one of the four lanes of a time-interleaved receiver ADC. It samples a differential input of 1.8 V peak to peak around 0.55 V on the top plates of two cap_cmim arrays through a pair of bootstrapped switches, each with a replica of its input coupling fed from the other input, and converts with bidirectional single-side switching, so the comparator's common mode returns to the sampled value for the final bits. An NMOS-input StrongARM comparator decides each bit, and a synchronous controller on sg13g2_stdcell runs the twelve-cycle frame from a 150 MHz bit clock. A production test mode holds a code from the tester on the DAC and returns one comparator decision per cycle.
 
-It runs on sg13_lv devices from 1.08 to 1.32 V over -20 to 85 C, from a 0.9 V reference. One LSB is 1.76 mV.
+It runs on sg13_lv devices from 1.08 to 1.32 V over -20 to 85 C, from a 0.9 V reference. One LSB is 1.76 mV, the nominal LSB of 1.8 V over 1024 codes. The top plates' parasitic gives a fitted gain of 1.026 to 1.030 codes per LSB (convert bench, extracted core, all three corners), so each code is about 1.71 mV wide and codes clip beyond about plus and minus 0.873 V at ff_1p32V_85C (0.878 V at ss_1p08V_m20C).
 
 ## Block diagram
 
